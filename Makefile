@@ -1,0 +1,73 @@
+# Dahrin build and checks
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+LEAF_CELLS := sense_element opamp rppd_array rhigh_array converter_mirror bias_startup ring_oscillator
+NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
+
+LOGIC_RTL := rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
+LOGIC_DIR := build/logic
+
+.PHONY: all netlists logic synth build test sim check sweep clean
+
+all: build
+
+build: netlists logic synth
+
+netlists: $(NETLISTS)
+
+logic: $(LOGIC_DIR)/dahrin_logic_cosim.so $(LOGIC_DIR)/dahrin_logic_cosim.model.spice
+
+synth: $(LOGIC_DIR)/dahrin_logic.syn.v
+
+# netlist one leaf schematic as a subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $(@F) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# build the d_cosim library with Verilator
+# vlnggen names its output after a .v argument and exits 0 on a Verilator
+# error, so the output is renamed from .so and checked here.
+$(LOGIC_DIR)/dahrin_logic_cosim.so: $(LOGIC_RTL) rtl/dahrin_logic_cosim.sv
+	@mkdir -p $(@D)
+	rm -rf $(@D)/_obj_dir $(@D)/.so $@
+	cd $(@D) && ngspice vlnggen -- --top-module dahrin_logic_cosim \
+	  $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
+	@test -s $(@D)/.so || { tail -20 $(@D)/vlnggen.log; echo "vlnggen wrote no library"; exit 1; }
+	mv $(@D)/.so $@
+
+# write the d_cosim model line with the library's absolute path
+$(LOGIC_DIR)/dahrin_logic_cosim.model.spice: $(LOGIC_DIR)/dahrin_logic_cosim.so
+	printf '* Dahrin logic co-simulation model\n.model dahrin_logic_cosim d_cosim simulation="%s" delay=10p\n' \
+	  "$(CURDIR)/$<" > $@
+
+# synthesise the logic onto sg13g2_stdcell
+$(LOGIC_DIR)/dahrin_logic.syn.v: $(LOGIC_RTL) syn/synth.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -c syn/synth.tcl
+
+# run the measurement tests
+test: synth
+	python3 -m pytest -q tests
+
+# run one conversion at typical and 27 C
+sim: build
+	signoff sim signoff/dahrin.toml top --corner tt
+
+# build from source, test, and sign off
+check: build test
+	signoff run signoff/dahrin.toml; status=$$?; \
+	  echo "Pending items:"; cat signoff/pending; exit $$status
+
+# sweep the element length, outside CI
+sweep: build/xschem/sense_element.spice build/xschem/rppd_array.spice
+	python3 benches/element_sweep.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+Dahrin whole circuit, one conversion
+.include spice/current_core.spice
+.include spice/dahrin_analog.spice
+.include spice/dahrin_logic.spice
+
+* supplies, analog and logic apart
+vanalog vdda 0 {vdd}
+vlogic vddd 0 {vdd}
+ven en_source 0 pulse(0 {vdd} 2u 1n 1n 1 2)
+ren en_source en 1k
+
+* circuit
+xanalog vdda 0 analog_en window clk_ref clk_ptat dahrin_analog
+xlogic vddd 0 en clk_ref clk_ptat analog_en window done
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 dahrin_logic
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog) i(vlogic)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+* stop once DONE has risen, since nothing moves after it
+stop when v(done) gt 1.0
+tran 2n 77u
+
+* write waveforms for the figures
+wrdata top.txt v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+
+* report own CPU time
+shell sh $ROOT/benches/cpu_time.sh
+.endc
+.end

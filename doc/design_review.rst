@@ -1,0 +1,145 @@
+Design review
+=============
+
+Each finding below is a failing case that was worked through the plan before design
+work started, or through the plan and the first design since. Severity is what the case
+would cost if left alone. The last column names the bench or row that covers the case
+and whether that bench runs in CI today. The state of every row is in the CI log, and
+whatever is not met stands in the pending list (``signoff/pending``).
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A switched 2T element settles with tau = C m V_T / I, 20 to 100 us at 27 °C and
+       several hundred us at 0 °C whatever its width, so a precharged wake needs about
+       2.1 tau to reach 1 % and misses the 20 us wake-up limit.
+     - blocks wakeup
+     - The elements are never switched and run at about 2 nA each. EN wakes only the
+       loops, mirrors and rings. The op-amp enable may move an element by at most 2 mV.
+     - ``wakeup`` row at every corner, 0 and 100 °C, in CI. The wakeup bench also prints
+       each element's largest disturbance at wake. ``powerdown`` row with the elements on.
+   * - 2
+     - Start-up from a discharged supply takes 6 to 11 tau on the element's own
+       current, milliseconds at slow and 0 °C, so a 50 us start-up bound cannot hold.
+     - blocks start-up
+     - The start-up rows bound the power-on start at 50 ms. The first conversion after
+       power-up is valid once the elements have started.
+     - ``startup_elements`` and ``startup_currents`` at every corner, 0 and 100 °C, in CI.
+   * - 3
+     - Switched elements opened the window at about 1.1 tau at slow and 0 °C, and an
+       11 to 15 % tau mismatch between the two elements left 0.4 to 0.5 % on the ratio.
+     - risks inaccuracy
+     - Removed with finding 1. The remaining wake disturbance, alike in both channels,
+       has a 0.2 °C line in the inaccuracy budget.
+     - ``inaccuracy`` row through the model. Not built yet, so pending.
+   * - 4
+     - EN high while the supply ramps leaves the logic in a random state. With DONE
+       powered up high, ANALOG_EN stays low, no clock runs and the macro locks up.
+     - risks function
+     - EN must be low from power-up until the supply is in range. One EN low of at least
+       1 us brings the logic to idle from any state, because EN low is its only reset.
+     - ``logic_bench`` from random power-up states. Not built yet, so pending.
+   * - 5
+     - A ring whose NAND input falls together with its bias freezes an edge between the
+       rails, draws 1 to 10 uA after DONE and gives a stray edge after a quick restart.
+     - risks function and power-down
+     - Every transmission-gate-loaded stage node has a small device that forces its
+       stopped level while the ring is disabled.
+     - ``powerdown`` bench through a conversion, an abort with restart 10 us later and a
+       finished conversion, measured after EN falls, in CI. ``logic_bench`` abort and
+       restart is pending.
+   * - 6
+     - Quantisation was undercounted. At 2.3 LSB/°C, one count in the reading and in
+       both insertions gives 0.8 to 0.9 °C with the resistor bow, so the linear sum
+       reached 2.5 to 2.7 °C.
+     - risks inaccuracy
+     - The budget carries 0.9 °C for bow and quantisation and 0.3 °C for the corner
+       change of the oscillator and mirror ratio. The model's figure decides.
+     - ``inaccuracy`` row and the trim tests. Not built yet, so pending.
+   * - 7
+     - The bench caps of the plan summed to 180 to 210 CPU minutes against 150.
+     - risks the 30 minute aim
+     - The trim bench uses one .dc sweep and short single-ring transients, top is capped
+       at 4 CPU minutes, faults aim at short rows, and each bench has a CPU cap.
+     - CI time, and the top bench prints its own CPU time, in CI.
+   * - 8
+     - EN to DONE was budgeted as wake plus 1280 periods, 63 us at 24 MHz.
+     - risks conversion time
+     - The divider counts from the first REF edge, so the wake lies inside the settle.
+       EN to DONE is ring start plus 1282 periods, 55 us at 24 MHz.
+     - ``conversion_time`` row at every corner, 0 and 100 °C, in CI.
+   * - 9
+     - Logic energy of 110 fJ a count was low. The Liberty gives about 180 fJ with
+       dfrbp_1 and 120 fJ with dfrbpq_1 and an inverter.
+     - cosmetic
+     - The first counter stages use dfrbpq_1 with an inverter, and the logic is
+       budgeted at 7 uA.
+     - ``supply_current`` row and the energy stretch row, in CI.
+   * - 10
+     - 3200 squares of rppd with 620 of rhigh give equal currents near 32 °C, not 50 °C.
+     - cosmetic
+     - The rhigh array has 650 squares.
+     - ``code_slope`` row, in CI. The top bench prints CODE.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The two rings run at equal frequency near 50 °C on one supply. A 5 mV threshold
+       kick once a period moves an edge by 0.14 %, so rings that close can lock and CODE
+       sticks near 1024 over about ±0.5 °C. The function rows compare CODE with the
+       frequencies of the same run and cannot see it.
+     - risks inaccuracy
+     - See the design notes for the run at 50 °C with both rings on a shared supply
+       impedance. The remedy, a mirror ratio that keeps f_PTAT / f_REF clear of 1 over
+       temperature and corners, is listed as open.
+     - Pending row ``ring_lock``.
+   * - 12
+     - A part is trimmed once at the tester's supply and read anywhere from 1.08 to
+       1.32 V, while the trim bench trims and reads each part at one supply, so supply
+       error cancels there.
+     - risks inaccuracy
+     - The trim bench must take both insertions at 1.2 V and read at 1.08, 1.2 and
+       1.32 V for every corner and sample, and the budget gains a supply line.
+     - ``inaccuracy`` row. Not built yet, so pending with this rule.
+   * - 13
+     - The drawn core is held to only one of its two extracted rows, so a routing slip
+       that slows the wake-up would pass.
+     - risks wakeup
+     - The drawn core's configuration must run both the slope and the wakeup benches on
+       the extracted core, at every corner, at 0 and 100 °C.
+     - Drawn core. Not built yet, so pending with this rule.
+   * - 14
+     - Random noise of the rings, mirrors and op-amps is missing from the inaccuracy
+       budget, and transient devices are silent.
+     - risks inaccuracy
+     - The model's inaccuracy figure must include a noise estimate from .noise, and each
+       trim insertion averages several conversions.
+     - ``inaccuracy`` row. Not built yet, so pending with this rule.
+   * - 15
+     - The trim bench never disturbs the elements, so a 2 mV kick on one element only,
+       which the 2 mV rule allows, leaves about 0.5 °C at 0 °C after trim.
+     - risks inaccuracy
+     - The model must take both channels' currents over the window from wake-up runs,
+       and the two elements' disturbances must differ by at most 0.2 mV.
+     - The wakeup bench prints each element's disturbance. The model is not built yet,
+       so pending with this rule.

@@ -1,0 +1,199 @@
+"""Ring clock figure tests"""
+
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import ringmeter  # noqa: E402
+
+VDD = 1.2
+STEP = 0.25e-9
+
+
+def square(time, start, frequency_at):
+    """Clock that starts at `start` and whose frequency follows frequency_at(t)."""
+    phase, levels, last = 0.0, [], time[0]
+    for moment in time:
+        if moment >= start:
+            phase += frequency_at(moment) * (moment - last)
+        last = moment
+        levels.append(VDD if moment >= start and math.sin(2 * math.pi * phase) > 0 else 0.0)
+    return levels
+
+
+def write(folder, name, columns):
+    names = list(columns)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def timeline(stop):
+    return [index * STEP for index in range(int(stop / STEP) + 1)]
+
+
+def enable(time, at=1e-6):
+    return [VDD if moment >= at else 0.0 for moment in time]
+
+
+# known answers
+
+def test_frequency_of_known_clock():
+    time = timeline(3e-6)
+    clock = square(time, 0.0, lambda moment: 32e6)
+    edges = ringmeter.crossings(time, clock, VDD / 2)
+    assert ringmeter.mean_frequency(edges, 0.2e-6, 3e-6) == pytest.approx(32e6, rel=2e-3)
+
+
+def test_rising_and_falling_edges_differ():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    value = [0.0, 1.0, 1.0, 0.0, 0.0]
+    assert ringmeter.crossings(time, value, 0.5) == [pytest.approx(0.5)]
+    assert ringmeter.crossings(time, value, 0.5, rising=False) == [pytest.approx(2.5)]
+
+
+def test_settle_time_of_known_ramp():
+    time = timeline(12e-6)
+    target = 30e6
+
+    def frequency(moment):
+        return target * (0.8 + 0.2 * min(1.0, (moment - 1e-6) / 4e-6))
+
+    clock = square(time, 1e-6, frequency)
+    edges = ringmeter.crossings(time, clock, VDD / 2)
+    settled = ringmeter.settle_time(edges, 1e-6)
+    # within 1 % once 0.8 + 0.2 x / 4 us > 0.99, that is 3.8 us after start
+    assert settled == pytest.approx(3.8e-6, abs=0.15e-6)
+
+
+def test_settle_time_needs_a_settled_tail():
+    time = timeline(6e-6)
+    clock = square(time, 0.0, lambda moment: 20e6 * (1 + moment / 6e-6))
+    edges = ringmeter.crossings(time, clock, VDD / 2)
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.settle_time(edges, 0.0)
+
+
+def test_decode_bit_order():
+    assert ringmeter.decode([1.2, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1.2, 0], 0.6) == 1025
+    assert ringmeter.decode([0, 1.2] + [0] * 10, 0.6) == 2
+
+
+# worst of two rings, both orders
+
+@pytest.mark.parametrize("slow_ring", ["v(clk_ref)", "v(clk_ptat)"])
+def test_wakeup_takes_the_slower_ring(tmp_path, slow_ring):
+    time = timeline(14e-6)
+
+    def ramp(moment, length):
+        return 30e6 * (0.8 + 0.2 * min(1.0, (moment - 1e-6) / length))
+
+    columns = {"time": time, "v(en)": enable(time)}
+    for name in ("v(clk_ref)", "v(clk_ptat)"):
+        length = 6e-6 if name == slow_ring else 2e-6
+        columns[name] = square(time, 1e-6, lambda moment, length=length: ramp(moment, length))
+    write(tmp_path, "wakeup.txt", columns)
+    figures = ringmeter.wakeup(str(tmp_path))
+    # 0.8 + 0.2 x / 6 us > 0.99 at 5.7 us after EN
+    assert figures["t_settle_us"] == pytest.approx(5.7, abs=0.2)
+
+
+def ratio_file(folder, name, f_ref, f_ptat):
+    time = timeline(4e-6)
+    write(folder, name, {
+        "time": time,
+        "v(en)": enable(time, 0.5e-6),
+        "v(clk_ref)": square(time, 0.5e-6, lambda moment: f_ref),
+        "v(clk_ptat)": square(time, 0.5e-6, lambda moment: f_ptat),
+    })
+
+
+def test_slope_sign_and_size(tmp_path):
+    ratio_file(tmp_path, "slope_t0.txt", 32e6, 28e6)
+    ratio_file(tmp_path, "slope_t100.txt", 32e6, 36e6)
+    figures = ringmeter.slope(str(tmp_path), 1e-6)
+    assert figures["lsb_per_c"] == pytest.approx(1024 * (36 - 28) / 32 / 100, rel=5e-3)
+    ratio_file(tmp_path, "slope_t0.txt", 32e6, 36e6)
+    ratio_file(tmp_path, "slope_t100.txt", 32e6, 28e6)
+    assert ringmeter.slope(str(tmp_path), 1e-6)["lsb_per_c"] < -2
+
+
+@pytest.mark.parametrize("low, high", [(30e6, 30.3e6), (30.3e6, 30e6)])
+def test_supply_shift_in_degrees(tmp_path, low, high):
+    ratio_file(tmp_path, "supply_low.txt", 32e6, low)
+    ratio_file(tmp_path, "supply_high.txt", 32e6, high)
+    ratio_file(tmp_path, "supply_cold.txt", 32e6, 29e6)
+    ratio_file(tmp_path, "supply_warm.txt", 32e6, 31e6)
+    figures = ringmeter.supply(str(tmp_path), 1e-6)
+    local = 1024 * 2 / 32 / 20
+    assert figures["code_shift_c"] == pytest.approx(1024 * 0.3 / 32 / local, rel=2e-2)
+
+
+def test_top_code_error(tmp_path):
+    time = timeline(40e-6)
+    f_ref, f_ptat = 40e6, 35e6
+    window = [VDD if 2e-6 <= moment < 2e-6 + 1024 / f_ref else 0.0 for moment in time]
+    done_at = 2e-6 + 1026 / f_ref
+    expected = round(1024 * f_ptat / f_ref)
+    columns = {
+        "time": time,
+        "v(en)": enable(time),
+        "v(done)": [VDD if moment >= done_at else 0.0 for moment in time],
+        "v(window)": window,
+        "v(clk_ref)": square(time, 1e-6, lambda moment: f_ref),
+        "v(clk_ptat)": [
+            level if open_ else 0.0
+            for level, open_ in zip(square(time, 2e-6, lambda moment: f_ptat), window)
+        ],
+    }
+    # sources deliver current, so ngspice gives it a negative sign
+    columns["i(vanalog)"] = [-10e-6 if 1e-6 <= moment < done_at else -0.1e-6 for moment in time]
+    for index in range(ringmeter.CODE_BITS):
+        columns[f"v(code{index})"] = [VDD * ((expected >> index) & 1)] * len(time)
+    write(tmp_path, "top.txt", columns)
+    figures = ringmeter.top(str(tmp_path))
+    assert figures["f_ref_mhz"] == pytest.approx(40, rel=1e-3)
+    assert figures["f_ptat_mhz"] == pytest.approx(35, rel=1e-3)
+    assert figures["code_error_lsb"] < 0.6
+    assert figures["t_done_us"] == pytest.approx(1 + 1026 / 40, abs=0.01)
+    assert figures["i_analog_ua"] == pytest.approx(10, rel=1e-3)
+
+
+def test_mean_between_known_ramp():
+    time = [0.0, 1.0, 2.0, 3.0]
+    value = [0.0, 1.0, 2.0, 3.0]
+    assert ringmeter.mean_between(time, value, 0.5, 2.5) == pytest.approx(1.5)
+    assert ringmeter.mean_between(time, value, 0.0, 1.0) == pytest.approx(0.5)
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.mean_between(time, value, 2.0, 4.0)
+
+
+# missing and garbled input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.load_wrdata(str(tmp_path / "absent.txt"))
+    assert ringmeter.main(["wakeup", "--folder", str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wakeup.txt"
+    path.write_text("time v(en)\n0 0\n1e-9 nonsense\n")
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.load_wrdata(str(path))
+    path.write_text("garbage\n")
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.load_wrdata(str(path))
+
+
+def test_dead_ring_fails(tmp_path):
+    time = timeline(3e-6)
+    write(tmp_path, "wakeup.txt", {
+        "time": time, "v(en)": enable(time), "v(clk_ref)": [0.0] * len(time),
+        "v(clk_ptat)": square(time, 1e-6, lambda moment: 30e6),
+    })
+    assert ringmeter.main(["wakeup", "--folder", str(tmp_path)]) == 1

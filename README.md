@@ -1,0 +1,84 @@
+# Dahrin
+
+Dahrin is a trimmed on-die temperature sensor macro for power-management chips on IHP
+SG13G2. It runs from one 1.08 to 1.32 V supply on sg13_lv core devices. When EN rises,
+it wakes, converts the die temperature into a 12-bit code and powers itself down again,
+so that a thermal derating loop can poll it at a low duty cycle. CODE and DONE then hold
+with no clock running until EN falls.
+
+The sensor is a current-ratio converter. Two identical 2T elements, each an sg13_lv
+NMOS over a diode-connected sg13_hv NMOS, give a voltage V_E from the two devices'
+threshold difference. One element is forced across an rppd array and gives a flat
+current I_REF, since the lv length of the element is chosen so that V_E has the
+temperature coefficient of rppd. The other is forced across an rhigh array and gives
+I_PTAT. Each current biases a ring oscillator, and the logic counts PTAT periods over
+1024 REF periods, so
+
+    CODE = 1024 f_PTAT / f_REF
+
+V_E cancels from the ratio. A two-point trim at 25 and 85 °C maps CODE to temperature.
+
+## Block diagram
+
+```
+            always on                 woken by ANALOG_EN
+ sense_element ─► opamp ─► converter_mirror ─► rppd_array   ring_oscillator (REF) ─ CLK_REF ─►
+                              │ VH_REF, VL_REF ───────────────►  enable: ANALOG_EN                dahrin_logic ─► DONE
+ sense_element ─► opamp ─► converter_mirror ─► rhigh_array  ring_oscillator (PTAT) ─ CLK_PTAT ─►             ─► CODE[11:0]
+                              │ VH_PTAT, VL_PTAT ─────────────►  enable: WINDOW
+ bias_startup: enables, op-amp bias from I_REF, start-up kick   ◄── ANALOG_EN, WINDOW ── dahrin_logic ◄── EN
+```
+
+The two elements stay biased in power-down, at a few nA each, because they cannot be
+woken within the wake-up time. EN wakes only the converter loops, the mirrors and the
+rings.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
+XSPICE, xschem, Verilator, Yosys, Icarus Verilog, OpenSTA (`sta`), Python 3 with numpy
+and pytest, and the sign-off command `signoff`. signoff is a tool that this project needs
+and does not contain. It judges every row of the specification at the corners of the
+limits file, and only its last line SIGNOFF PASS means signed off.
+
+Run one conversion at typical (tt, 1.2 V, 27 °C), which prints CODE, f_REF, f_PTAT and
+the time from EN to DONE (`t_done_us`):
+
+    make sim
+
+Build everything from source, run the tests, and sign off:
+
+    make check
+
+`make check` ends with the pending list, `signoff/pending`, which names every row that is
+not met and every part that is not built yet, with its reason. `make sweep` runs the
+element length sweep, which is not part of CI.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| EN | input | high starts one conversion; low powers down and clears DONE and CODE; low from power-up until the supply is in range |
+| DONE | output | high once CODE is valid, until EN falls |
+| CODE[11:0] | output | PTAT periods over the window, 1024 f_PTAT / f_REF |
+
+One EN low of at least 1 µs brings the logic to idle from any state. After power-up the
+elements start on their own current, and the first conversion is valid once they have.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics: sense_element, opamp, rppd_array, rhigh_array, converter_mirror, bias_startup, ring_oscillator |
+| `spice/` | current_core, dahrin_analog (with estimated wire loads) and the co-simulated dahrin_logic |
+| `rtl/` | reference_divider, ptat_counter, conversion_control, dahrin_logic and its d_cosim wrapper |
+| `syn/` | Yosys synthesis onto sg13g2_stdcell |
+| `benches/` | ngspice decks, one a row, and the measurement scripts |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | tests of the measurement scripts, and planted faults |

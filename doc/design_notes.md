@@ -1,0 +1,105 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and fix. Figures come from
+schematic simulations at the corner named, unless the entry says otherwise.
+
+## Element length sweep
+
+`make sweep` runs a .dc temperature sweep of the element and the rppd converter at tt
+from 0 to 100 °C and fits the first-order coefficient at 50 °C. The lv device of the
+element is 16 µm wide, the hv diode 4/1 µm.
+
+| lv length (µm) | V_E (V) | V_E (ppm/K) | I_REF (ppm/K) | I_REF (µA) |
+|---|---|---|---|---|
+| 1.0 | 0.4259 | 352.3 | 167.7 | 0.5206 |
+| 1.5 | 0.4231 | 265.1 | 80.6 | 0.5172 |
+| 2.0 | 0.4198 | 197.3 | 12.9 | 0.5132 |
+| 2.1 | 0.4192 | 185.4 | 1.0 | 0.5125 |
+| 2.2 | 0.4186 | 174.0 | -10.4 | 0.5117 |
+| 2.5 | 0.4168 | 142.1 | -42.3 | 0.5096 |
+| 3.0 | 0.4141 | 95.3 | -89.0 | 0.5062 |
+| 4.0 | 0.4095 | 19.0 | -165.3 | 0.5006 |
+| 6.0 | 0.4023 | -93.7 | -277.9 | 0.4918 |
+
+I_REF is flat at 2.1 µm, which was chosen. V_E then has +185 ppm/K rather than the
++170 ppm/K of rppd's sheet, because the array's head resistance has a coefficient of
+its own and the flat point is set by the whole array.
+
+## Current core
+
+**Op-amp bias copy came out 3.6 to 1 instead of 2 to 1.** The bias diode sat at 0.2 V
+and the sink at 0.7 V, and drain-induced barrier lowering skewed the copy even at 2 µm
+in weak inversion. Narrower and longer devices (0.5/4 and 1/4 µm) bring it to 2.26 to 1.
+
+**The rhigh array matched rppd near 90 °C instead of 50 °C.** The kit's rhigh
+subcircuit takes 0.04 µm off the drawn width and its r3_cmc model takes another
+0.04 µm, so a 0.5 µm line is 0.42 µm wide electrically. Units of 26.5 µm give equal
+currents at 49 °C (tt).
+
+**The op-amp enable kicked each element by 9.2 mV at tt and 13.8 mV at slow.** The
+charge of a 2/1 µm input pair landed on a bare element node, against the 2 mV rule.
+A 1/1 µm pair and a 2 pF MIM capacitor on each element output bring the kick to
+0.23 mV. The capacitor slows the element's start from zero to 3.7 ms at slow and 0 °C,
+inside the 50 ms limit.
+
+**The element output follows the supply.** Through the capacitance of its lv device it
+takes about a quarter of a supply ramp, which is why the start from zero is fast. A
+supply step couples into V_E in the same way, and the supply bench shows what is left
+of it in the code.
+
+## Ring oscillator
+
+**Transmission gates biased straight from V_H and V_L could not pass 10 MHz at
+0.5 µA.** A gate's drain capacitance is 0.7 to 0.8 fF per µm of width at any length,
+while the master (16/1 µm) allows only 31 nA per µm in the PMOS and 125 nA per µm in
+the NMOS. That caps the ring near 15 MHz, and short-channel copies carry far too little
+current. Each ring now makes its own gate voltages in a local bias: copies of the master
+and of the V_L diode at a quarter of the current feed dense diodes, which set the
+transmission gates.
+
+**The first edge after a restart came too early.** With the enable switch of a bias
+branch on the drain side, the switch node charged to VDD while the ring stood and
+dumped that charge into the gate line at enable. The first edge came after 1.4 ns, and
+at 100 °C an early edge was followed by a period 1.9 times too long, which the counter
+would take as a stray count. The switches moved to the copies' sources, where they
+store no charge.
+
+**The whole circuit stopped with "timestep too small" at 2 ns maximum step.** With the
+rings removed the core runs cleanly. The node that ngspice named was a bystander. The
+local bias nodes were the cause: each diode carries a quarter of the channel current
+into about 6 fF of transmission-gate gate, so every edge kicked them by about 70 mV and
+Newton failed there. About 200 fF of MIM capacitance on each bias node holds the kick to
+a few mV (100 fF still failed at fast and 100 °C). The copies' series enable switches
+were removed at the same time, because the node between two off devices floated in
+power-down and made the operating point singular. The copies now sit on the rails and
+are off in power-down, since the core takes V_H to VDD and V_L to VSS.
+
+**The rings make every transistor bench slow.** A 4 µs run of the core and both rings
+takes 73 to 117 CPU s at 2 ns maximum step, with 5.5 Newton iterations a point and 29 %
+of points rejected at the sharp inverter outputs. A whole conversion therefore takes
+far longer than the 4 CPU minutes planned for the top bench. Looser tolerances
+(reltol of 1e-3, trtol of 20, a 5 ns step, more iterations a point) all stopped with
+"timestep too small" again, so the benches keep reltol at 1e-4 and a 2 ns step. The
+cause is open. Current-starved stages with smooth ramps are the likely cure, but they
+depart from the transmission-gate-loaded ring of the specification.
+
+**The rings still stopped with "timestep too small" on a supply with source
+impedance, and in the slope bench at tt.** A step as small as 2.5e-21 s still failed
+Newton, which points at a charge that jumps within the device models rather than at a
+stiff node. A gmin of 1e-11 S, ten times ngspice's default, lets every such run finish
+and is set for all benches. It adds 10 pS across each junction, a few pA on an element
+output at 0.4 V. That is several percent of an element's current at slow and 0 °C and
+under 1 % at typical, alike in both elements, and it adds at most a few nA to the power-down
+current, on the safe side.
+
+## Benches
+
+**signoff reads every `name = value` line of a run as a figure.** ngspice's `meas`
+prints its results in that form, and so does `print`. Benches compute with vectors and
+print only their figures with `echo`, and scripts print no environment.
+
+**The shell's PDK variable names another kit.** The Makefile and every script set
+`PDK=ihp-sg13g2` themselves.
+
+**`>` inside a `let` is taken as a redirect**, and `max(a, b)` clashes with a function of
+the models. Benches use `gt`, `lt` and (a + b + |a - b|) / 2.
