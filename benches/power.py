@@ -23,7 +23,6 @@ def write_deck(folder, header, netlist):
     """The whole-circuit deck of the top bench, with this run's models and cells."""
     with open(os.path.join(ROOT, "benches", "top.sp")) as handle:
         title, body = handle.read().split("\n", 1)
-    body = re.sub(r"^\.include spice/", f".include {ROOT}/spice/", body, flags=re.MULTILINE)
     deck = os.path.join(folder, "power.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
@@ -33,6 +32,10 @@ def write_deck(folder, header, netlist):
 def run_ngspice(folder, deck):
     init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     shutil.copy(init, os.path.join(folder, ".spiceinit"))
+
+    # find the project's SPICE levels and the d_cosim model from the root
+    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
+        handle.write(f"\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
     settings = dict(os.environ, PDK="ihp-sg13g2", ROOT=ROOT)
     with open(os.path.join(folder, "power.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=settings, stdout=log, stderr=subprocess.STDOUT)

@@ -23,10 +23,12 @@ C {lab_pin.sym} 620 -30 0 0 {name=l6 sig_type=std_logic lab=ENABLE_B}
 C {lab_pin.sym} 620 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {minimum: drives three small gates} 540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C_VH_RING model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 30 0 0 {name=l10 sig_type=std_logic lab=VH_RING}
-T {200 fF: holds VH_RING against the gate kicks, which stalled the simulator} 940 50 0 0 0.2 0.2 {}
+C {pmos4.sym} 1000 0 0 0 {name=M_CAP_VH model=sg13_lv_pmos spiceprefix=X w=8u l=8u m=1 extra="ad=2.72p as=2.72p pd=16.68u ps=16.68u"}
+C {lab_pin.sym} 980 0 2 0 {name=l9 sig_type=std_logic lab=VH_RING}
+C {lab_pin.sym} 1020 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 30 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {MOS cap, about 0.4 pF: holds VH_RING against the gate kicks. A MIM stalled the simulator through its 55 mohm series resistor} 940 50 0 0 0.2 0.2 {}
 C {pmos4.sym} 1400 0 0 0 {name=M_COPY_P model=sg13_lv_pmos spiceprefix=X w=4u l=1u m=1 extra="ad=1.36p as=1.36p pd=8.68u ps=8.68u"}
 C {lab_pin.sym} 1380 0 2 0 {name=l13 sig_type=std_logic lab=VH}
 C {lab_pin.sym} 1420 30 0 0 {name=l14 sig_type=std_logic lab=VL_RING}
@@ -39,34 +41,24 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l18 sig_type=std_logic lab=VL_RING}
 C {lab_pin.sym} 1820 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {dense diode, 0.4 uA/um: narrow gates carry the copy} 1740 50 0 0 0.2 0.2 {}
-C {nmos4.sym} 2200 0 0 0 {name=M_CLAMP_N model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
-C {lab_pin.sym} 2180 0 2 0 {name=l21 sig_type=std_logic lab=ENABLE_B}
-C {lab_pin.sym} 2220 -30 0 0 {name=l22 sig_type=std_logic lab=VL_RING}
-C {lab_pin.sym} 2220 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2220 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {minimum: holds VL_RING at VSS and sinks the copy when stopped} 2140 50 0 0 0.2 0.2 {}
 C {nmos4.sym} 200 220 0 0 {name=M_COPY_N model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
 C {lab_pin.sym} 180 220 2 0 {name=l25 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 220 190 0 0 {name=l26 sig_type=std_logic lab=VH_RING}
 C {lab_pin.sym} 220 250 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 220 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {I/4 copy of the 4u/1u VL diode, same L; off with VL at VSS} 140 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 220 0 0 {name=C_VL_RING model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 190 0 0 {name=l29 sig_type=std_logic lab=VL_RING}
-C {lab_pin.sym} 600 250 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {200 fF: holds VL_RING against the gate kicks, which stalled the simulator} 540 270 0 0 0.2 0.2 {}
+C {nmos4.sym} 600 220 0 0 {name=M_CAP_VL model=sg13_lv_nmos spiceprefix=X w=8u l=8u m=1 extra="ad=2.72p as=2.72p pd=16.68u ps=16.68u"}
+C {lab_pin.sym} 580 220 2 0 {name=l29 sig_type=std_logic lab=VL_RING}
+C {lab_pin.sym} 620 190 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {MOS cap, about 0.4 pF: holds VL_RING against the gate kicks, as the VH_RING cap} 540 270 0 0 0.2 0.2 {}
 C {pmos4.sym} 1000 220 0 0 {name=M_DIODE_P model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.5u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
 C {lab_pin.sym} 980 220 2 0 {name=l33 sig_type=std_logic lab=VH_RING}
 C {lab_pin.sym} 1020 250 0 0 {name=l34 sig_type=std_logic lab=VH_RING}
 C {lab_pin.sym} 1020 190 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 220 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {dense diode, 0.4 uA/um: narrow gates carry the copy} 940 270 0 0 0.2 0.2 {}
-C {pmos4.sym} 1400 220 0 0 {name=M_CLAMP_P model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
-C {lab_pin.sym} 1380 220 2 0 {name=l37 sig_type=std_logic lab=ENABLE}
-C {lab_pin.sym} 1420 250 0 0 {name=l38 sig_type=std_logic lab=VH_RING}
-C {lab_pin.sym} 1420 190 0 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 220 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {minimum: holds VH_RING at VDD and sources the copy when stopped} 1340 270 0 0 0.2 0.2 {}
 C {pmos4.sym} 1800 220 0 0 {name=M_NAND_PA model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
 C {lab_pin.sym} 1780 220 2 0 {name=l41 sig_type=std_logic lab=NODE_0}
 C {lab_pin.sym} 1820 250 0 0 {name=l42 sig_type=std_logic lab=STAGE_0}

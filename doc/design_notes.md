@@ -83,14 +83,31 @@ far longer than the 4 CPU minutes planned for the top bench. Looser tolerances
 cause is open. Current-starved stages with smooth ramps are the likely cure, but they
 depart from the transmission-gate-loaded ring of the specification.
 
-**The rings still stopped with "timestep too small" on a supply with source
-impedance, and in the slope bench at tt.** A step as small as 2.5e-21 s still failed
-Newton, which points at a charge that jumps within the device models rather than at a
-stiff node. A gmin of 1e-11 S, ten times ngspice's default, lets every such run finish
-and is set for all benches. It adds 10 pS across each junction, a few pA on an element
-output at 0.4 V. That is several percent of an element's current at slow and 0 °C and
-under 1 % at typical, alike in both elements, and it adds at most a few nA to the power-down
-current, on the safe side.
+**The kit's MIM capacitor stalled the ring transients.** With the ring alone on a
+stand-in bias and a 20 ohm supply, the run stopped with "timestep too small" within a
+few µs. It ran to the end with ideal capacitors on the local bias nodes, and with the
+copies replaced by ideal current sources, but not with the kit's cap_cmim, whose model
+puts a 55 mohm resistor in series with the plate. The local bias nodes now carry
+8/8 µm MOS gate capacitors (about 0.4 pF each near threshold), and the whole analog
+circuit runs at 2 ns maximum step at tt 0 and 100 °C, slow and fast. The MIM
+capacitors on the element outputs and the Miller capacitors stay, because a thin-oxide
+gate would leak into a 2 nA element node.
+
+**The PTAT ring started 330 ns after WINDOW, so CODE came out 19 counts low.** In the
+first whole-circuit run at tt and 0 °C, CODE was 899 against 918 from the measured
+frequencies. The ring's enable also clamped its local bias nodes to the rails, so the
+bias capacitors had to charge from a quarter of the channel current at every WINDOW
+rise. The clamps were removed. The copies are off in power-down, because the core
+takes V_H to VDD and V_L to VSS, and with the bias alive a stopped ring is still held by
+its stop devices, which agree with the levels that the stages drive.
+
+**The rings still stop with "timestep too small" on a supply with source impedance.**
+With core and rings on one supply through 20 ohm and 100 pF, the run stops after a few
+µs, even with the MOS capacitors. A step as small as 2.5e-21 s still fails Newton,
+which points at a charge or current that jumps within a device model rather than at a
+stiff node. A gmin of 1e-11 or 1e-10 S, more Newton iterations a point, backward Euler
+and looser tolerances only moved the failure. The benches therefore feed the macro
+from an ideal supply, and the shared-impedance case stays open.
 
 ## Benches
 
