@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := sense_element opamp rppd_array rhigh_array converter_mirror bias_startup ring_oscillator
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 
-LOGIC_RTL := rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
+LOGIC_RTL := rtl/ripple_counter.sv rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
 LOGIC_DIR := build/logic
 
 .PHONY: all netlists logic synth build test sim check sweep clean

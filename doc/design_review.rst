@@ -109,10 +109,11 @@ Second review of the plan
        sticks near 1024 over about ±0.5 °C. The function rows compare CODE with the
        frequencies of the same run and cannot see it.
      - risks inaccuracy
-     - See the design notes for the run at 50 °C with both rings on a shared supply
-       impedance. The remedy, a mirror ratio that keeps f_PTAT / f_REF clear of 1 over
-       temperature and corners, is listed as open.
-     - Pending row ``ring_lock``.
+     - The case held for the plan, since the rings run 18 ppm apart at 49 °C (tt).
+       A short run on one supply through 20 ohm showed no lock, but the run stopped
+       after 2 µs of record, which cannot rule it out. The remedy, a mirror ratio that
+       keeps f_PTAT / f_REF clear of 1 over temperature and corners, is open.
+     - Pending row ``ring_lock``; the run is in the design notes.
    * - 12
      - A part is trimmed once at the tester's supply and read anywhere from 1.08 to
        1.32 V, while the trim bench trims and reads each part at one supply, so supply

@@ -8,7 +8,7 @@ set output build/logic
 # Read the cells and the design
 read_liberty -lib $liberty
 read_slang --top dahrin_logic \
-    rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
+    rtl/ripple_counter.sv rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
 hierarchy -check -top dahrin_logic
 
 # Synthesise flat

@@ -109,6 +109,16 @@ stiff node. A gmin of 1e-11 or 1e-10 S, more Newton iterations a point, backward
 and looser tolerances only moved the failure. The benches therefore feed the macro
 from an ideal supply, and the shared-impedance case stays open.
 
+## Ring lock near 50 °C
+
+Both rings were run at tt with the core, at 45 and 49 °C, once on separate ideal
+supplies and once on one supply through 20 ohm with 100 pF, with the ring as it was
+before the MOS bias capacitors. On separate supplies f_PTAT / f_REF was 0.99100 at
+45 °C and 0.99998 at 49 °C. On the shared supply it was 0.99101 at 45 °C, and at 49 °C
+0.99991 over the 2 µs of record before the run stopped with "timestep too small". The
+rings did not pull together within that record, but so short a record cannot rule out
+lock, and the ratio still crosses 1 near 49 °C.
+
 ## Benches
 
 **signoff reads every `name = value` line of a run as a figure.** ngspice's `meas`
