@@ -111,8 +111,10 @@ Second review of the plan
      - risks inaccuracy
      - The case held for the plan, since the rings run 18 ppm apart at 49 °C (tt).
        A short run on one supply through 20 ohm showed no lock, but the run stopped
-       after 2 µs of record, which cannot rule it out. The remedy, a mirror ratio that
-       keeps f_PTAT / f_REF clear of 1 over temperature and corners, is open.
+       after 2 µs of record, which cannot rule it out. The kit's resistor corners move
+       the ratio by +20 % and -12 %, so a ratio clear of 1 everywhere costs either code
+       slope or supply current. The choice is open until the model gives the
+       inaccuracy figure.
      - Pending row ``ring_lock``; the run is in the design notes.
    * - 12
      - A part is trimmed once at the tester's supply and read anywhere from 1.08 to

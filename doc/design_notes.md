@@ -119,6 +119,18 @@ before the MOS bias capacitors. On separate supplies f_PTAT / f_REF was 0.99100 
 rings did not pull together within that record, but so short a record cannot rule out
 lock, and the ratio still crosses 1 near 49 °C.
 
+No mirror ratio alone keeps f_PTAT / f_REF clear of 1 at every resistor corner without
+a cost elsewhere. The ratio follows R_rppd / R_rhigh, and the kit's sheet resistances
+(rppd 234, 260 and 286 ohm, rhigh 1020, 1360 and 1700 ohm at bcs, typical and wcs) move
+that quotient by +20 % at bcs and -12 % at wcs. At tt the ratio runs from 0.897 at 0 °C
+to about 1.11 at 100 °C, so it spans about 0.79 to 0.98 at wcs and 1.08 to 1.33 at bcs.
+Keeping it under 0.95 everywhere takes a PTAT copy of 0.71 times the present one, which
+brings the code slope at wcs down to about 1.3 LSB/°C and makes one count worth 1.7
+times as much in the trim. Keeping it over 1.05 everywhere takes 1.33 times the present
+copy, which runs the PTAT ring and counter at up to 1.77 f_REF and adds about 2 µA at
+typical, where the supply current is already near 17 µA of the 20 µA limit. The choice
+waits for the model's inaccuracy figure, which weighs quantisation against power.
+
 ## Benches
 
 **signoff reads every `name = value` line of a run as a figure.** ngspice's `meas`
