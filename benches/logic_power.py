@@ -140,7 +140,10 @@ def run_sta(liberty, netlist, vcd, work, top=TOP, scope=SCOPE):
     for path in (liberty, netlist) + ((vcd,) if vcd is not None else ()):
         if not Path(path).is_file():
             raise FileNotFoundError(f"{path} not found")
-    work = Path(work)
+    # Resolve every path, because sta runs inside the work folder
+    work = Path(work).resolve()
+    liberty, netlist = Path(liberty).resolve(), Path(netlist).resolve()
+    vcd = Path(vcd).resolve() if vcd is not None else None
     script = work / ("power.tcl" if vcd is not None else "leakage.tcl")
     lines = [
         f"read_liberty {liberty}",

@@ -91,23 +91,26 @@ def mean_between(time, value, start, stop):
     return area / (stop - start)
 
 
-def settle_time(edges, start, tolerance=0.01, tail=0.2):
-    """Time from start until every later period is within tolerance of the settled one.
+def settle_time(edges, start, tolerance=0.01, tail=0.2, gate=16):
+    """Time from start until the gated frequency stays within tolerance of the settled one.
 
-    The settled frequency is the mean over the last share `tail` of the record.
+    Each gate spans `gate` periods and is judged at its last edge. A single period
+    carries an edge-time error that does not accumulate, up to 1 % at fast, so the
+    band is held on the mean over a gate. The settled frequency is the mean over the
+    last share `tail` of the record.
     """
-    if len(edges) < 12:
+    if len(edges) < 4 * gate:
         raise MeasureError(f"only {len(edges)} edges, too few to judge settling")
-    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
-    count = max(3, int(len(periods) * tail))
-    settled = count / sum(periods[-count:])
+    gates = [gate / (edges[index + gate] - edges[index]) for index in range(len(edges) - gate)]
+    count = max(3, int((len(edges) - 1) * tail))
+    settled = count / (edges[-1] - edges[-1 - count])
     last_outside = None
-    for index, period in enumerate(periods):
-        if abs(1.0 / period - settled) > tolerance * settled:
+    for index, frequency in enumerate(gates):
+        if abs(frequency - settled) > tolerance * settled:
             last_outside = index
-    if last_outside is not None and last_outside >= len(periods) - count:
+    if last_outside is not None and last_outside >= len(gates) - count:
         raise MeasureError("still outside the band in the settled part of the record")
-    settled_at = edges[0] if last_outside is None else edges[last_outside + 1]
+    settled_at = edges[gate] if last_outside is None else edges[last_outside + gate + 1]
     return settled_at - start
 
 

@@ -109,13 +109,15 @@ Second review of the plan
        sticks near 1024 over about ±0.5 °C. The function rows compare CODE with the
        frequencies of the same run and cannot see it.
      - risks inaccuracy
-     - The case held for the plan, since the rings run 18 ppm apart at 49 °C (tt).
-       A short run on one supply through 20 ohm showed no lock, but the run stopped
-       after 2 µs of record, which cannot rule it out. The kit's resistor corners move
+     - The case holds. The rings run 18 ppm apart at 49 °C (tt), and in the slope
+       bench at slow and 100 °C they lock on an ideal supply, with the PTAT phase held
+       at 0.86 to 0.87 of a cycle and the code at 1024.0. The kit's resistor corners move
        the ratio by +20 % and -12 %, so a ratio clear of 1 everywhere costs either code
-       slope or supply current. The choice is open until the model gives the
-       inaccuracy figure.
-     - Pending row ``ring_lock``; the run is in the design notes.
+       slope or supply current, and at ss a ring's frequency does not follow its current
+       alone, so rings at unequal currents lose the supply cancellation. The fix is
+       open.
+     - Pending row ``ring_lock``. The slope bench at slow shows it, in CI, and no row
+       fails on it, since the function rows use the same run's frequencies.
    * - 12
      - A part is trimmed once at the tester's supply and read anywhere from 1.08 to
        1.32 V, while the trim bench trims and reads each part at one supply, so supply

@@ -120,6 +120,14 @@ def test_conversion_shorter_than_window_raises(netlist, tmp_path):
         logic_power.simulate(netlist, 32, 30, 30, tmp_path)
 
 
+def test_leakage_with_a_relative_work_folder(netlist, tmp_path, monkeypatch):
+    print("leakage from a work folder given relative to the current one")
+    monkeypatch.chdir(tmp_path)
+    leakage = logic_power.leakage_current_ua(netlist, logic_power.FAST_LIBERTY, "build/leakage")
+    assert 0.001 < leakage < 1.0
+    assert (tmp_path / "build" / "leakage" / "leakage.rpt").is_file()
+
+
 @pytest.mark.parametrize("value", [0, -32, float("nan")])
 def test_bad_frequency_raises(netlist, tmp_path, value):
     print(f"REF frequency {value}")

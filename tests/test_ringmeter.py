@@ -66,8 +66,28 @@ def test_settle_time_of_known_ramp():
     clock = square(time, 1e-6, frequency)
     edges = ringmeter.crossings(time, clock, VDD / 2)
     settled = ringmeter.settle_time(edges, 1e-6)
-    # within 1 % once 0.8 + 0.2 x / 4 us > 0.99, that is 3.8 us after start
-    assert settled == pytest.approx(3.8e-6, abs=0.15e-6)
+    # within 1 % once 0.8 + 0.2 x / 4 us > 0.99, that is 3.8 us after start,
+    # and a 16-period gate centred there ends 0.27 us later
+    assert settled == pytest.approx(4.07e-6, abs=0.06e-6)
+
+
+def test_settle_time_ignores_edge_jitter():
+    period = 1 / 30e6
+    edges = [index * period for index in range(400)]
+    jittered = [edge + (0.015 if index % 2 else -0.015) * period for index, edge in enumerate(edges)]
+    # every single period is 3 % off, but no gate of 16 periods is
+    assert ringmeter.settle_time(jittered, 0.0) == pytest.approx(16 * period, rel=0.01)
+
+
+def test_settle_time_sees_a_step_after_settling():
+    period = 1 / 30e6
+    edges, moment = [], 0.0
+    for index in range(400):
+        edges.append(moment)
+        moment += period * (1.0 if index < 100 else 0.95)
+    # a gate holding four periods from before the step is 1.3 % off and three are
+    # 0.98 % off, so the last gate outside starts at edge 96 and ends at edge 112
+    assert ringmeter.settle_time(edges, 0.0) == pytest.approx(edges[113], rel=1e-6)
 
 
 def test_settle_time_needs_a_settled_tail():
@@ -98,8 +118,8 @@ def test_wakeup_takes_the_slower_ring(tmp_path, slow_ring):
         columns[name] = square(time, 1e-6, lambda moment, length=length: ramp(moment, length))
     write(tmp_path, "wakeup.txt", columns)
     figures = ringmeter.wakeup(str(tmp_path))
-    # 0.8 + 0.2 x / 6 us > 0.99 at 5.7 us after EN
-    assert figures["t_settle_us"] == pytest.approx(5.7, abs=0.2)
+    # 0.8 + 0.2 x / 6 us > 0.99 at 5.7 us after EN, plus half a 16-period gate
+    assert figures["t_settle_us"] == pytest.approx(5.97, abs=0.06)
 
 
 def ratio_file(folder, name, f_ref, f_ptat):

@@ -35,12 +35,12 @@ C {lab_pin.sym} 1420 30 0 0 {name=l14 sig_type=std_logic lab=VL_RING}
 C {lab_pin.sym} 1420 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {I/4 copy of the 16u/1u master, same L; off with VH at VDD} 1340 50 0 0 0.2 0.2 {}
-C {nmos4.sym} 1800 0 0 0 {name=M_DIODE_N model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.5u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
+C {nmos4.sym} 1800 0 0 0 {name=M_DIODE_N model=sg13_lv_nmos spiceprefix=X w=0.38u l=0.5u m=1 extra="ad=0.1292p as=0.1292p pd=1.44u ps=1.44u"}
 C {lab_pin.sym} 1780 0 2 0 {name=l17 sig_type=std_logic lab=VL_RING}
 C {lab_pin.sym} 1820 -30 0 0 {name=l18 sig_type=std_logic lab=VL_RING}
 C {lab_pin.sym} 1820 30 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {dense diode, 0.4 uA/um: narrow gates carry the copy} 1740 50 0 0 0.2 0.2 {}
+T {dense diode, 0.3 uA/um: the gates carry 1.3 times the copy, for 32 MHz at tt} 1740 50 0 0 0.2 0.2 {}
 C {nmos4.sym} 200 220 0 0 {name=M_COPY_N model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
 C {lab_pin.sym} 180 220 2 0 {name=l25 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 220 190 0 0 {name=l26 sig_type=std_logic lab=VH_RING}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 620 190 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 250 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 220 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {MOS cap, about 0.4 pF: holds VL_RING against the gate kicks, as the VH_RING cap} 540 270 0 0 0.2 0.2 {}
-C {pmos4.sym} 1000 220 0 0 {name=M_DIODE_P model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.5u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
+C {pmos4.sym} 1000 220 0 0 {name=M_DIODE_P model=sg13_lv_pmos spiceprefix=X w=0.38u l=0.5u m=1 extra="ad=0.1292p as=0.1292p pd=1.44u ps=1.44u"}
 C {lab_pin.sym} 980 220 2 0 {name=l33 sig_type=std_logic lab=VH_RING}
 C {lab_pin.sym} 1020 250 0 0 {name=l34 sig_type=std_logic lab=VH_RING}
 C {lab_pin.sym} 1020 190 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 220 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {dense diode, 0.4 uA/um: narrow gates carry the copy} 940 270 0 0 0.2 0.2 {}
+T {dense diode, 0.3 uA/um: the gates carry 1.3 times the copy, for 32 MHz at tt} 940 270 0 0 0.2 0.2 {}
 C {pmos4.sym} 1800 220 0 0 {name=M_NAND_PA model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
 C {lab_pin.sym} 1780 220 2 0 {name=l41 sig_type=std_logic lab=NODE_0}
 C {lab_pin.sym} 1820 250 0 0 {name=l42 sig_type=std_logic lab=STAGE_0}
@@ -88,13 +88,13 @@ C {lab_pin.sym} 980 440 2 0 {name=l57 sig_type=std_logic lab=VH_RING}
 C {lab_pin.sym} 1020 470 0 0 {name=l58 sig_type=std_logic lab=NODE_1}
 C {lab_pin.sym} 1020 410 0 0 {name=l59 sig_type=std_logic lab=STAGE_0}
 C {lab_pin.sym} 1020 440 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {5/3 of the I/4 diode, charges NODE_1, sets f} 940 490 0 0 0.2 0.2 {}
+T {1.3 times the I/4 copy, charges NODE_1, sets f} 940 490 0 0 0.2 0.2 {}
 C {nmos4.sym} 1400 440 0 0 {name=M_GATE_0N model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u m=1 extra="ad=0.17p as=0.17p pd=1.68u ps=1.68u"}
 C {lab_pin.sym} 1380 440 2 0 {name=l61 sig_type=std_logic lab=VL_RING}
 C {lab_pin.sym} 1420 410 0 0 {name=l62 sig_type=std_logic lab=NODE_1}
 C {lab_pin.sym} 1420 470 0 0 {name=l63 sig_type=std_logic lab=STAGE_0}
 C {lab_pin.sym} 1420 440 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {5/3 of the I/4 diode, discharges NODE_1, sets f} 1340 490 0 0 0.2 0.2 {}
+T {1.3 times the I/4 copy, discharges NODE_1, sets f} 1340 490 0 0 0.2 0.2 {}
 C {pmos4.sym} 1800 440 0 0 {name=M_INV_1P model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
 C {lab_pin.sym} 1780 440 2 0 {name=l65 sig_type=std_logic lab=NODE_1}
 C {lab_pin.sym} 1820 470 0 0 {name=l66 sig_type=std_logic lab=STAGE_1}

@@ -109,6 +109,19 @@ stiff node. A gmin of 1e-11 or 1e-10 S, more Newton iterations a point, backward
 and looser tolerances only moved the failure. The benches therefore feed the macro
 from an ideal supply, and the shared-impedance case stays open.
 
+**The supply current came out at 20.06 µA against the 20 µA limit at tt.** In the
+first whole CI run the rings ran at 40.0 and 38.1 MHz at 27 °C instead of the 32 MHz
+of the plan, since the live local bias and the MOS capacitors had made them faster,
+and the logic drew 11.73 µA at those clocks. The dense diodes went from 0.3 to 0.38 µm,
+so the transmission gates carry 1.3 times the quarter copy instead of 5/3. A ring alone
+on ideal bias at tt then runs at 32.5 MHz on 0.51 µA instead of 39.5 MHz, and the
+power bench at tt reads 17.77 µA (8.06 µA analog, 9.71 µA logic).
+
+**The wakeup run at slow and 0 °C stopped with "timestep too small" at 5.04 µs** in
+the same CI run, with ngspice naming the EN buffer's inner node. With the retuned ring
+the same run went to the end and settled in 2.92 µs. Nothing was changed for it, so the
+rings remain the numerically fragile part of every bench.
+
 ## Ring lock near 50 °C
 
 Both rings were run at tt with the core, at 45 and 49 °C, once on separate ideal
@@ -119,6 +132,14 @@ before the MOS bias capacitors. On separate supplies f_PTAT / f_REF was 0.99100 
 rings did not pull together within that record, but so short a record cannot rule out
 lock, and the ratio still crosses 1 near 49 °C.
 
+The rings do lock in the schematic. In the slope bench at slow and 100 °C, on an
+ideal supply, the PTAT ring's phase at the REF edges moved from 0.78 to 0.87 of a cycle
+over the first 2 µs and then stayed between 0.86 and 0.87 for the rest of the 9 µs run.
+The code there reads 1024.0, while the 0 °C end and the local slope put the free ratio
+near 1 as well, so the width of the lock range is not known. With no supply impedance
+the coupling runs through the core. At fast and 0 °C the period of each ring varies
+with the other ring's phase by only 0.06 %, which bounds the coupling there.
+
 No mirror ratio alone keeps f_PTAT / f_REF clear of 1 at every resistor corner without
 a cost elsewhere. The ratio follows R_rppd / R_rhigh, and the kit's sheet resistances
 (rppd 234, 260 and 286 ohm, rhigh 1020, 1360 and 1700 ohm at bcs, typical and wcs) move
@@ -128,10 +149,46 @@ Keeping it under 0.95 everywhere takes a PTAT copy of 0.71 times the present one
 brings the code slope at wcs down to about 1.3 LSB/°C and makes one count worth 1.7
 times as much in the trim. Keeping it over 1.05 everywhere takes 1.33 times the present
 copy, which runs the PTAT ring and counter at up to 1.77 f_REF and adds about 2 µA at
-typical, where the supply current is already near 17 µA of the 20 µA limit. The choice
+typical, where the power bench reads 17.8 µA of the 20 µA limit. The choice
 waits for the model's inaccuracy figure, which weighs quantisation against power.
 
+## Supply shift at slow
+
+**The code moved by 6.0 °C from 1.08 to 1.32 V at slow and 27 °C**, against 0.88 °C
+at tt and 0.05 °C at fast (first whole CI run). In an operating point at slow, both
+element voltages rise by the same 4.1 mV over the range and both array tops sit 1.2 mV
+under them, so the channel currents move alike. The rings do not. At tt and fast each
+ring slows by 8 to 12 % as the supply rises, close to f = I / (3 C V_DD), but at ss f_REF
+rises by 1.4 % and f_PTAT by 0.2 %, so the ratio falls by 1.2 %. At ss and 1.08 V the
+period is therefore set by more than the transmission-gate current, and the part of it
+that does not scale with the current differs between a ring at I_REF and one at
+0.87 I_REF. Running both rings at equal currents, as the plan intends near 50 °C, would
+cancel it only near that temperature. The cure lies in the ring, whose frequency must
+follow its current alone at ss and low supply, and it also frees the choice of a ratio
+clear of 1 for the lock above.
+
+A ring alone at slow and 27 °C, on a 16/1 µm master and a 4/1 µm V_L diode fed by
+ideal currents, shows the same thing. At 0.45 and 0.39 µA it runs at 33.83 and
+30.20 MHz at 1.08 V and at 33.86 and 29.94 MHz at 1.32 V, so the frequency follows
+about I^0.8 and the ratio of the two falls by 0.94 % over the supply range. In the
+period T = a / I + b that these four runs fit, b is 6.4 ns at 1.08 V and 4.4 ns at
+1.32 V, about a fifth of the period. Transmission gates and dense diodes twice as long
+at the same W / L (1/1 and 0.6/1 µm) left the ratio change at 1.03 %, so the
+drain-voltage dependence of the gates is not the cause. The source of b is still to
+be found in the stages.
+
 ## Benches
+
+**The per-period frequency could not show settling at fast.** The wakeup bench took
+each single period as a frequency, and at fast both rings stayed outside the 1 % band
+to the end of the record, although their mean frequencies had settled. Single periods
+scattered by 0.6 % rms at fast and 0 °C and by 0.2 % at tt, with a correlation of
+-0.25 to -0.40 between neighbours, which is an error of the edge times that does not
+accumulate. The other ring's phase explains only 0.06 % of it. The band is now held on
+the mean frequency over gates of 16 periods, which scatter by 0.02 to 0.06 %. Each
+gate is judged at its last edge, so a ramp reads about half a gate (0.27 µs at
+30 MHz) later than its true crossing.
+
 
 **signoff reads every `name = value` line of a run as a figure.** ngspice's `meas`
 prints its results in that form, and so does `print`. Benches compute with vectors and
