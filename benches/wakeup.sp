@@ -19,6 +19,11 @@ xload_ptat clk_ptat_out clk_ptat vdd 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* loosen the node tolerance to 10 uV
+* Newton stalled at 1 uV on static nodes near a rail, the EN buffer's inner node at fast
+* and 0 C, and the run stopped with "timestep too small".
+option vntol=1e-5
 save v(en) v(clk_ref) v(clk_ptat) v(xdut.xcore.ve_ref) v(xdut.xcore.ve_ptat)
 tran 2n 12u
 

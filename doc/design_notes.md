@@ -119,8 +119,12 @@ power bench at tt reads 17.77 µA (8.06 µA analog, 9.71 µA logic).
 
 **The wakeup run at slow and 0 °C stopped with "timestep too small" at 5.04 µs** in
 the same CI run, with ngspice naming the EN buffer's inner node. With the retuned ring
-the same run went to the end and settled in 2.92 µs. Nothing was changed for it, so the
-rings remain the numerically fragile part of every bench.
+the same run went to the end and settled in 2.92 µs, but the run at fast and 0 °C then
+stopped in the same way at 6.19 µs, again at the EN buffer's inner node. With EN driven
+straight from a source, it stopped at 7.96 µs at the core's enable_b instead. Both are
+static nodes at a rail, where Newton must meet the default node tolerance of 1 µV, so
+the wakeup deck sets vntol to 10 µV, well under the 0.2 mV kicks that it measures. The
+run at fast and 0 °C then settled in 1.48 µs. The other benches keep the default.
 
 ## Ring lock near 50 °C
 
