@@ -125,6 +125,11 @@ straight from a source, it stopped at 7.96 µs at the core's enable_b instead. B
 static nodes at a rail, where Newton must meet the default node tolerance of 1 µV, so
 the wakeup deck sets vntol to 10 µV, well under the 0.2 mV kicks that it measures. The
 run at fast and 0 °C then settled in 1.48 µs. The other benches keep the default.
+In the next whole CI run, though, the wakeup run at slow and 0 °C stopped at 6.67 µs
+and the supply run at slow at 4.11 µs, both at the EN node, which sits at VDD behind
+1 kohm. The looser tolerance only moved the failure, as gmin, more iterations and
+backward Euler had before, and the kit's MOS models remain the suspect. Both rows stay
+on the pending list with the runs that stop.
 
 ## Ring lock near 50 °C
 
@@ -140,7 +145,9 @@ The rings do lock in the schematic. In the slope bench at slow and 100 °C, on a
 ideal supply, the PTAT ring's phase at the REF edges moved from 0.78 to 0.87 of a cycle
 over the first 2 µs and then stayed between 0.86 and 0.87 for the rest of the 9 µs run.
 The code there reads 1024.0, while the 0 °C end and the local slope put the free ratio
-near 1 as well, so the width of the lock range is not known. With no supply impedance
+near 1 as well, so the width of the lock range is not known. The rings retuned to
+32 MHz (below) lock there too, with the phase held at 0.02 to 0.04 of a cycle and the
+code at 1024.02. With no supply impedance
 the coupling runs through the core. At fast and 0 °C the period of each ring varies
 with the other ring's phase by only 0.06 %, which bounds the coupling there.
 
