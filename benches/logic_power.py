@@ -106,7 +106,10 @@ def simulate(netlist, f_ref_mhz, f_ptat_mhz, t_done_us, work, top=TOP):
     if not netlist.is_file():
         raise FileNotFoundError(f"netlist {netlist} not found")
     check_frequencies(f_ref_mhz, f_ptat_mhz, t_done_us)
-    work = Path(work)
+
+    # Resolve the paths, because Icarus runs inside the work folder
+    netlist = netlist.resolve()
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     # Place the wake so that DONE falls at t_done

@@ -128,6 +128,14 @@ def test_leakage_with_a_relative_work_folder(netlist, tmp_path, monkeypatch):
     assert (tmp_path / "build" / "leakage" / "leakage.rpt").is_file()
 
 
+def test_conversion_with_a_relative_work_folder(netlist, tmp_path, monkeypatch):
+    print("conversion from a work folder given relative to the current one")
+    monkeypatch.chdir(tmp_path)
+    _, t_done_ns, code = logic_power.simulate(netlist, 32, 30, 43, "build/conversion")
+    assert code == pytest.approx(1024 * 30 / 32, abs=2)
+    assert (tmp_path / "build" / "conversion" / "conversion.vcd").is_file()
+
+
 @pytest.mark.parametrize("value", [0, -32, float("nan")])
 def test_bad_frequency_raises(netlist, tmp_path, value):
     print(f"REF frequency {value}")
