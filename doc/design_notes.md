@@ -190,6 +190,11 @@ be found in the stages.
 
 ## Benches
 
+**The leakage figure failed in a clean clone.** The powerdown bench hands the logic
+power script a work folder relative to the project, and sta, which runs inside that
+folder, could not find its script there. Every path is now resolved before sta or
+Icarus starts, and tests run both with a relative work folder.
+
 **The per-period frequency could not show settling at fast.** The wakeup bench took
 each single period as a frequency, and at fast both rings stayed outside the 1 % band
 to the end of the record, although their mean frequencies had settled. Single periods
