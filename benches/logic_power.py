@@ -20,7 +20,7 @@ TOP = "dahrin_logic"
 SCOPE = "bench/dut"
 
 # REF edges from the first one to DONE
-DONE_EDGE = 1282
+DONE_EDGE = 1154
 
 TESTBENCH = """\
 `timescale 1ns/1ps
@@ -113,7 +113,7 @@ def simulate(netlist, f_ref_mhz, f_ptat_mhz, t_done_us, work, top=TOP):
     work.mkdir(parents=True, exist_ok=True)
 
     # Place the wake so that DONE falls at t_done
-    # EN rises at 1 ns, and DONE comes with REF edge 1282, 1281 periods after the first.
+    # EN rises at 1 ns, and DONE comes with REF edge 1154, 1153 periods after the first.
     ref_period_ns = 1e3 / f_ref_mhz
     ptat_period_ns = 1e3 / f_ptat_mhz
     t_wake_ns = 1.0 + t_done_us * 1e3 - (DONE_EDGE - 1) * ref_period_ns

@@ -10,10 +10,10 @@ module dahrin_logic (
     output logic [11:0] CODE
 );
 
-  logic [8:0] divider_count;
+  logic [10:0] divider_count;
 
   reference_divider #(
-      .WIDTH(9)
+      .WIDTH(11)
   ) u_reference_divider (
       .clock  (CLK_REF),
       .reset_n(EN),
@@ -22,7 +22,8 @@ module dahrin_logic (
 
   conversion_control u_conversion_control (
       .enable       (EN),
-      .window_clock (divider_count[8]),
+      .window_clock (divider_count[7]),
+      .window_end   (divider_count[10]),
       .finish_clock (divider_count[1]),
       .analog_enable(ANALOG_EN),
       .window       (WINDOW),

@@ -1,7 +1,7 @@
 // Reference divider
 
 module reference_divider #(
-    parameter int WIDTH = 9
+    parameter int WIDTH = 11
 ) (
     input  logic             clock,
     input  logic             reset_n,

@@ -1,0 +1,424 @@
+"""Simple-ratio lock of the two rings"""
+
+import argparse
+import concurrent.futures
+import itertools
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+
+import numpy
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ringmeter  # noqa: E402
+from ringmeter import MeasureError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+ANALOG_PORTS = ["VDD", "VSS", "ANALOG_EN", "WINDOW", "CLK_REF", "CLK_PTAT"]
+FREE_ANALOG = "dahrin_analog_free"
+
+TEMPERATURE_COLD = 0.0
+TEMPERATURE_HOT = 100.0
+MAX_ORDER = 11
+TARGET_OFFSET = 100e-6
+OFFSET_TOLERANCE = 20e-6
+ESTIMATES = 4
+
+# The rings start from an operating point with the core on and both rings held,
+# so only the rings' local bias settles after their enables rise.
+ENABLE_AT = 0.1e-6
+
+# A 2 ns step leaves the ring period 1% short and different in every cycle, and
+# the error changes with the other ring's edges on the same time grid. At 0.1 ns
+# the edge times scatter by about 1 ps with no drift, and two uncoupled copies
+# on one grid keep their ratio within about 1 ppm of a coupled run.
+MAX_STEP = 0.1e-9
+
+SURVEY = {"settle": 1.5e-6, "window": 1.0e-6, "lead_in_ppm": 300.0}
+MEASURE = {"settle": 2.0e-6, "window": 2.0e-6, "lead_in_ppm": 100.0}
+
+
+def progress(message):
+    print(f"lock: {message}", file=sys.stderr, flush=True)
+
+
+# Ratio choice
+
+def simple_ratios(max_order=MAX_ORDER):
+    """Every p/q in lowest terms with p + q at most max_order, except 1 and 2."""
+    found = set()
+    for order in range(2, max_order + 1):
+        for q in range(1, order):
+            ratio = Fraction(order - q, q)
+            if ratio.numerator + ratio.denominator == order and ratio not in (1, 2):
+                found.add(ratio)
+    return sorted(found, key=lambda ratio: (ratio.numerator + ratio.denominator, ratio.denominator))
+
+
+def crossed_ratios(ratio_cold, ratio_hot, max_order=MAX_ORDER):
+    """Simple ratios strictly between the two end ratios, lowest order first."""
+    for value in (ratio_cold, ratio_hot):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"free ratio {value!r} is not a positive number")
+    low, high = sorted((ratio_cold, ratio_hot))
+    return [ratio for ratio in simple_ratios(max_order) if low < ratio < high]
+
+
+# Temperature search
+
+def offset(free, simple):
+    return free / float(simple) - 1.0
+
+
+def next_temperature(points, target, low=TEMPERATURE_COLD, high=TEMPERATURE_HOT):
+    """Secant through the two measured points whose ratios lie nearest the target."""
+    if len(points) < 2:
+        raise MeasureError("two free ratios are needed to interpolate")
+    nearest = sorted(points, key=lambda point: abs(point[1] - target))
+    first = nearest[0]
+    second = next((point for point in nearest[1:] if point[0] != first[0]), None)
+    if second is None or second[1] == first[1]:
+        raise MeasureError("the free ratio does not change with temperature")
+    slope = (second[1] - first[1]) / (second[0] - first[0])
+    estimate = first[0] + (target - first[1]) / slope
+    return min(high, max(low, estimate))
+
+
+def pull_figures(free, coupled, simple):
+    """Offset of the free ratio from p/q, and how far coupling moves it toward p/q."""
+    simple = float(simple)
+    if free == simple:
+        raise MeasureError("the free ratio sits on the simple ratio, so no pull can be read")
+    offset_ppm = 1e6 * (free - simple) / simple
+    pull_ppm = 1e6 * (free - coupled) / simple * math.copysign(1.0, free - simple)
+    return {"offset_ppm": offset_ppm, "pull_ppm": pull_ppm, "pull_percent": 100.0 * pull_ppm / abs(offset_ppm)}
+
+
+# Frequency measurement
+
+def fitted_frequency(edges, start, stop):
+    """Frequency from a least-squares line through the edge times in a window."""
+    inside = numpy.array([edge for edge in edges if start <= edge <= stop])
+    if len(inside) < 8:
+        raise MeasureError(f"{len(inside)} edges between {start:.3g} and {stop:.3g} s")
+    slope = numpy.polyfit(numpy.arange(len(inside)), inside, 1)[0]
+    return 1.0 / slope
+
+
+def ring_frequency(time, clock, threshold, timing):
+    """Settled frequency of one clock, after a first look at the lead-in window."""
+    start = ENABLE_AT + timing["settle"]
+    stop = start + timing["window"]
+    if time[-1] < stop:
+        raise MeasureError(f"record ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    edges = ringmeter.crossings(time, clock, threshold)
+    settled = fitted_frequency(edges, start, stop)
+    lead_in = fitted_frequency(edges, ENABLE_AT + 0.5 * timing["settle"], start)
+    drift_ppm = 1e6 * (lead_in / settled - 1.0)
+    if abs(drift_ppm) > timing["lead_in_ppm"]:
+        raise MeasureError(f"still settling, the lead-in runs {drift_ppm:.0f} ppm from the window")
+    return settled
+
+
+def ring_frequencies(path, vectors, threshold, timing):
+    data = ringmeter.load_wrdata(path)
+    time = ringmeter.column(data, "time")
+    return [ring_frequency(time, ringmeter.column(data, vector), threshold, timing) for vector in vectors]
+
+
+def measure_ratio(path, vectors, threshold, timing):
+    """f_PTAT / f_REF of a record whose vectors name the REF clock, then the PTAT clock."""
+    reference, ptat = ring_frequencies(path, vectors, threshold, timing)
+    return ptat / reference, reference, ptat
+
+
+# Decks
+
+def free_analog(text):
+    """dahrin_analog with the REF ring's enable brought out to a port of its own."""
+    joined = re.sub(r"\n[ \t]*\+", " ", text)
+    lines = joined.splitlines()
+    header = next((index for index, line in enumerate(lines)
+                   if re.match(r"\s*\.subckt\s+dahrin_analog\s", line, flags=re.IGNORECASE)), None)
+    if header is None:
+        raise MeasureError("no .subckt dahrin_analog")
+    ports = lines[header].split()[2:]
+    if [port.upper() for port in ports] != ANALOG_PORTS:
+        raise MeasureError(f"dahrin_analog has ports {' '.join(ports)}, expected {' '.join(ANALOG_PORTS)}")
+    end = next((index for index in range(header + 1, len(lines))
+                if re.match(r"\s*\.ends", lines[index], flags=re.IGNORECASE)), None)
+    if end is None:
+        raise MeasureError("dahrin_analog has no .ends")
+
+    # find the ring that shares ANALOG_EN with the core
+    rings = []
+    for index in range(header + 1, end):
+        fields = lines[index].split()
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if fields and fields[0][0] in "xX" and nodes and nodes[-1].lower() == "ring_oscillator" \
+                and any(node.upper() == "ANALOG_EN" for node in nodes[:-1]):
+            rings.append(index)
+    if len(rings) != 1:
+        raise MeasureError(f"{len(rings)} ring_oscillator instances on ANALOG_EN in dahrin_analog, expected 1")
+
+    fields = lines[rings[0]].split()
+    lines[rings[0]] = " ".join("REF_ENABLE" if field.upper() == "ANALOG_EN" else field for field in fields)
+    lines[header] = f".subckt {FREE_ANALOG} {' '.join(ports)} REF_ENABLE"
+    lines[end] = f".ends {FREE_ANALOG}"
+    return "\n".join(lines[header:end + 1]) + "\n"
+
+
+def copy_lines(prefix, ref_on, ptat_on):
+    """One copy of the analog with its supply, enables and counter loads."""
+    def enable(name, on):
+        source = f"pwl(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 1e-9:.4g} {{vdd}})" if on else "0"
+        return [
+            f"v{prefix}{name} {prefix}{name}_source 0 {source}",
+            f"r{prefix}{name} {prefix}{name}_source {prefix}{name}_in 1k",
+            f"x{prefix}{name}_buffer {prefix}{name} {prefix}{name}_in {prefix}vdd 0 sg13g2_buf_1",
+        ]
+
+    return [
+        f"* copy {prefix.rstrip('_')}: REF ring {'on' if ref_on else 'held'}, PTAT ring {'on' if ptat_on else 'held'}",
+        f"v{prefix}supply {prefix}supply 0 {{vdd}}",
+        f"r{prefix}supply {prefix}supply {prefix}vdd 10",
+        f"v{prefix}core {prefix}core_source 0 {{vdd}}",
+        f"r{prefix}core {prefix}core_source {prefix}core_in 1k",
+        f"x{prefix}core_buffer {prefix}analog_en {prefix}core_in {prefix}vdd 0 sg13g2_buf_1",
+        *enable("ref_enable", ref_on),
+        *enable("window", ptat_on),
+        f"x{prefix}analog {prefix}vdd 0 {prefix}analog_en {prefix}window {prefix}clk_ref {prefix}clk_ptat "
+        f"{prefix}ref_enable {FREE_ANALOG}",
+        f"x{prefix}load_ref {prefix}clk_ref_load {prefix}clk_ref {prefix}vdd 0 sg13g2_buf_1",
+        f"x{prefix}load_ptat {prefix}clk_ptat_load {prefix}clk_ptat {prefix}vdd 0 sg13g2_buf_1",
+        "",
+    ]
+
+
+def deck_text(name, mode, temperature, timing, header, netlist):
+    """A free deck runs each ring alone in its own copy; a coupled deck runs both in one."""
+    if mode == "free":
+        copies = copy_lines("ref_", True, False) + copy_lines("ptat_", False, True)
+        vectors = ["v(ref_clk_ref)", "v(ptat_clk_ptat)"]
+    elif mode == "coupled":
+        copies = copy_lines("both_", True, True)
+        vectors = ["v(both_clk_ref)", "v(both_clk_ptat)"]
+    else:
+        raise ValueError(mode)
+    stop = ENABLE_AT + timing["settle"] + timing["window"] + 20e-9
+    lines = [
+        f"Lock bench, {mode} rings at {temperature:.4f} C",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'spice', 'current_core.spice')}",
+        f".include {FREE_ANALOG}.spice",
+        ".option rshunt=1e12 method=gear reltol=1e-4",
+        "",
+        *copies,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"option temp={temperature:.6f}",
+        f"save {' '.join(vectors)}",
+        f"tran 2n {stop:.6g} 0 {MAX_STEP:.3g}",
+        f"wrdata {name}.txt {' '.join(vectors)}",
+        "quit 0",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), vectors
+
+
+# Runs
+
+class Bench:
+    def __init__(self, folder, header, netlist, vdd, jobs):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.threshold = 0.5 * vdd
+        self.jobs = jobs
+        self.numbers = itertools.count(1)
+        self.count = 0
+        self.survey_points = []
+
+    def prepare(self):
+        with open(os.path.join(ROOT, "spice", "dahrin_analog.spice")) as handle:
+            text = free_analog(handle.read())
+        with open(os.path.join(self.folder, f"{FREE_ANALOG}.spice"), "w") as handle:
+            handle.write(f"* dahrin_analog with the REF ring enable on a port of its own\n{text}")
+        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        shutil.copy(kit, os.path.join(self.folder, ".spiceinit"))
+
+    def simulate(self, mode, temperature, timing):
+        """Ratio f_PTAT / f_REF of one run, with the deck's name for the log."""
+        number = next(self.numbers)
+        self.count = max(self.count, number)
+        name = f"lock_{number:02d}_{mode}"
+        text, vectors = deck_text(name, mode, temperature, timing, self.header, self.netlist)
+        with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
+            handle.write(text)
+        settings = dict(os.environ, PDK="ihp-sg13g2")
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=settings,
+                                    stdout=log, stderr=subprocess.STDOUT)
+        check_log(os.path.join(self.folder, f"{name}.log"), result.returncode)
+        ratio, reference, ptat = measure_ratio(os.path.join(self.folder, f"{name}.txt"), vectors,
+                                               self.threshold, timing)
+        progress(f"{name} at {temperature:.4f} C, f_REF {reference * 1e-6:.6f} MHz, "
+                 f"f_PTAT {ptat * 1e-6:.6f} MHz, ratio {ratio:.8f}")
+        return ratio
+
+    def in_parallel(self, calls):
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = [pool.submit(call) for call in calls]
+            return [future.result() for future in futures]
+
+    def survey(self):
+        progress(f"survey of the free ratio at {TEMPERATURE_COLD:g} and {TEMPERATURE_HOT:g} C")
+        cold, hot = self.in_parallel([lambda: self.simulate("free", TEMPERATURE_COLD, SURVEY),
+                                      lambda: self.simulate("free", TEMPERATURE_HOT, SURVEY)])
+        self.survey_points = [(TEMPERATURE_COLD, cold), (TEMPERATURE_HOT, hot)]
+        return cold, hot
+
+    def lock(self, simple):
+        """Free and coupled ratios 100 ppm above one simple ratio."""
+        target = float(simple) * (1.0 + TARGET_OFFSET)
+        points = list(self.survey_points)
+        temperature = next_temperature(points, target)
+        for attempt in range(ESTIMATES):
+            progress(f"{simple.numerator}:{simple.denominator}, estimate {attempt + 1} of {ESTIMATES} at {temperature:.4f} C")
+            free = self.simulate("free", temperature, MEASURE)
+            points.append((temperature, free))
+            if abs(offset(free, simple) - TARGET_OFFSET) <= OFFSET_TOLERANCE:
+                break
+            temperature = next_temperature(points, target)
+        else:
+            raise MeasureError(f"{simple.numerator}:{simple.denominator}: the free ratio missed "
+                               f"{TARGET_OFFSET * 1e6:.0f} +/- {OFFSET_TOLERANCE * 1e6:.0f} ppm after {ESTIMATES} runs, "
+                               f"last {offset(free, simple) * 1e6:.1f} ppm at {temperature:.4f} C")
+        coupled = self.simulate("coupled", temperature, MEASURE)
+        figures = {"t_star_c": temperature, "free_ratio": free, "coupled_ratio": coupled}
+        figures.update(pull_figures(free, coupled, simple))
+        return figures
+
+
+def check_log(path, returncode):
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with {returncode}, see {os.path.basename(path)}")
+    with open(path) as log:
+        for line in log:
+            if re.search(r"timestep too small|simulation\(s\) aborted|^\s*error", line, flags=re.IGNORECASE):
+                raise MeasureError(f"{os.path.basename(path)}: {line.strip()}")
+
+
+# Crossings table
+
+def crossings_table(corner, rows):
+    lines = ["| Corner | Ratio | T* (°C) | Offset (ppm) | Pull (ppm) | Pull (%) |",
+             "|---|---|---|---|---|---|"]
+    for simple, result in rows:
+        label = f"{simple.numerator}:{simple.denominator}"
+        if isinstance(result, Exception):
+            lines.append(f"| {corner} | {label} | failed: {result} | | | |")
+        else:
+            lines.append(f"| {corner} | {label} | {result['t_star_c']:.3f} | {result['offset_ppm']:.1f} "
+                         f"| {result['pull_ppm']:.2f} | {result['pull_percent']:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def step_crossings(bench, crossed, path, corner):
+    def attempt(simple):
+        try:
+            return simple, bench.lock(simple)
+        except MeasureError as error:
+            progress(f"{simple.numerator}:{simple.denominator} failed: {error}")
+            return simple, error
+
+    rows = bench.in_parallel([lambda simple=simple: attempt(simple) for simple in crossed])
+    with open(path, "w") as handle:
+        handle.write(crossings_table(corner, rows))
+    progress(f"table of {len(rows)} crossings written to {path}")
+    failed = [simple for simple, result in rows if isinstance(result, Exception)]
+    figures = {"crossed": len(crossed)}
+    if rows and not failed:
+        figures["worst_pull_percent"] = max(result["pull_percent"] for _, result in rows)
+    return figures, failed
+
+
+# Main
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Pull of the coupled rings near the lowest-order simple ratio")
+    parser.add_argument("--crossings", metavar="PATH",
+                        help="step through every crossed simple ratio and write a Markdown table to PATH "
+                             "({corner} is replaced by the corner's name)")
+    parser.add_argument("--max-order", type=int, default=MAX_ORDER, help="largest p + q of a simple ratio")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice processes at a time")
+    options = parser.parse_args(arguments)
+
+    try:
+        corner = environment("SIGNOFF_CORNER")
+        bench = Bench(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                      float(environment("SIGNOFF_VDD")), options.jobs)
+        bench.prepare()
+
+        # survey the free ratio
+        cold, hot = bench.survey()
+        figures = {"free_ratio_0c": cold, "free_ratio_100c": hot}
+        for edge in (1, 2):
+            if min(cold, hot) < edge < max(cold, hot):
+                progress(f"warning: the free ratio crosses {edge}:1, which the ratio band must keep out")
+        crossed = crossed_ratios(cold, hot, options.max_order)
+        progress(f"crossed simple ratios up to order {options.max_order}: "
+                 + (", ".join(f"{ratio.numerator}:{ratio.denominator}" for ratio in crossed) or "none"))
+
+        # step every crossing
+        if options.crossings:
+            path = options.crossings.replace("{corner}", corner)
+            stepped, failed = step_crossings(bench, crossed, path, corner)
+            figures.update(stepped)
+            if failed:
+                raise MeasureError(f"{len(failed)} of {len(crossed)} crossings failed, see {path}")
+
+        # measure the lowest-order crossing
+        elif not crossed:
+            progress("no simple ratio is crossed, so no pull is measured")
+            figures.update({"crossed": 0, "pull_percent": 0.0})
+        else:
+            simple = crossed[0]
+            figures.update({"crossed": len(crossed), "ratio_p": simple.numerator, "ratio_q": simple.denominator})
+            figures.update(bench.lock(simple))
+    except (MeasureError, OSError, ValueError) as error:
+        progress(str(error))
+        return 1
+    finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        progress(f"{bench.count if 'bench' in locals() else 0} ngspice runs, "
+                 f"{used.ru_utime + used.ru_stime:.0f} CPU seconds")
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            progress(f"{name} is not finite")
+            return 1
+        print(f"{name} = {value:.8g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

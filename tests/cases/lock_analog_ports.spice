@@ -1,0 +1,7 @@
+* Analog top with its ports in another order
+
+.subckt dahrin_analog VDD VSS WINDOW ANALOG_EN CLK_REF CLK_PTAT
+xcore VDD VSS ANALOG_EN VH_REF VL_REF VH_PTAT VL_PTAT current_core
+xring_ref VDD VSS ANALOG_EN VH_REF VL_REF CLK_REF ring_oscillator
+xring_ptat VDD VSS WINDOW VH_PTAT VL_PTAT CLK_PTAT ring_oscillator
+.ends dahrin_analog

@@ -1,0 +1,292 @@
+"""Lock bench tests"""
+
+import math
+import os
+import sys
+from fractions import Fraction
+
+import numpy
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import lock  # noqa: E402
+from ringmeter import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+STEP = 0.1e-9
+
+
+def record(path, frequencies, stop=None):
+    """wrdata file of sine clocks that start at the enable, each following its frequency(t)."""
+    timing = lock.MEASURE
+    stop = stop or lock.ENABLE_AT + timing["settle"] + timing["window"] + 20e-9
+    time = numpy.arange(0.0, stop, STEP)
+    columns = [time]
+    for frequency in frequencies.values():
+        running = numpy.maximum(time - lock.ENABLE_AT, 0.0)
+        phase = numpy.concatenate([[0.0], numpy.cumsum(frequency(time[1:]) * STEP)]) * (running > 0)
+        columns.append(0.5 * VDD * (1.0 - numpy.cos(2.0 * math.pi * phase)))
+    numpy.savetxt(path, numpy.column_stack(columns), fmt="%.12e",
+                  header=" ".join(["time", *frequencies]), comments="")
+    return str(path)
+
+
+def steady(frequency):
+    return lambda time: numpy.full_like(time, frequency)
+
+
+def settling(frequency, excess, constant):
+    return lambda time: frequency * (1.0 + excess * numpy.exp(-numpy.maximum(time - lock.ENABLE_AT, 0.0) / constant))
+
+
+# choice of the simple ratio
+
+def test_simple_ratios_leave_out_one_two_and_high_orders():
+    ratios = lock.simple_ratios(11)
+    assert Fraction(1) not in ratios and Fraction(2) not in ratios
+    assert Fraction(7, 4) in ratios and Fraction(5, 3) in ratios
+    assert Fraction(7, 5) not in ratios
+    assert all(ratio.numerator + ratio.denominator <= 11 for ratio in ratios)
+
+
+@pytest.mark.parametrize("ends", [(1.30, 1.55), (1.55, 1.30)])
+def test_several_crossed_lowest_order_first(ends):
+    assert lock.crossed_ratios(*ends) == [Fraction(3, 2), Fraction(4, 3)]
+
+
+@pytest.mark.parametrize("ends", [(0.78, 1.26), (1.26, 0.78)])
+def test_equal_order_goes_to_smaller_q(ends):
+    crossed = lock.crossed_ratios(*ends)
+    # 5:4 and 4:5 are both of order 9, and 1:1 is left out
+    assert crossed[:2] == [Fraction(5, 4), Fraction(4, 5)]
+
+
+@pytest.mark.parametrize("ends", [(1.03, 1.10), (0.99, 1.01), (1.95, 2.05), (1.25, 1.30)])
+def test_none_crossed(ends):
+    assert lock.crossed_ratios(*ends) == []
+
+
+def test_end_ratio_is_not_strictly_inside():
+    assert lock.crossed_ratios(1.25, 1.30, 11) == []
+    assert lock.crossed_ratios(1.2499, 1.30, 11) == [Fraction(5, 4)]
+
+
+def test_higher_order_limit_reaches_ten_to_nine():
+    assert lock.crossed_ratios(0.896, 1.119, 11) == []
+    assert lock.crossed_ratios(0.896, 1.119, 19)[0] == Fraction(10, 9)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), -1.2, 0.0, None, "1.2", float("inf")])
+def test_garbled_ratio_fails(bad):
+    with pytest.raises(MeasureError):
+        lock.crossed_ratios(bad, 1.4)
+    with pytest.raises(MeasureError):
+        lock.crossed_ratios(1.4, bad)
+
+
+# temperature search
+
+def line(temperature):
+    return 1.2 + 0.003 * temperature
+
+
+def test_interpolation_on_a_known_line():
+    assert lock.next_temperature([(0.0, line(0)), (100.0, line(100))], 1.35) == pytest.approx(50.0)
+
+
+def test_interpolation_on_a_falling_line():
+    points = [(0.0, 1.5), (100.0, 1.2)]
+    assert lock.next_temperature(points, 1.26) == pytest.approx(80.0)
+
+
+def test_secant_takes_the_two_nearest_points():
+    # the point at 100 C is off the line, and lies farther from the target
+    points = [(0.0, line(0)), (100.0, 1.9), (50.0, line(50))]
+    assert lock.next_temperature(points, 1.3) == pytest.approx(100.0 / 3.0)
+
+
+def test_estimate_stays_inside_the_range():
+    assert lock.next_temperature([(0.0, line(0)), (50.0, line(50))], 1.8) == 100.0
+    assert lock.next_temperature([(50.0, line(50)), (100.0, line(100))], 1.0) == 0.0
+
+
+def test_flat_ratio_fails():
+    with pytest.raises(MeasureError):
+        lock.next_temperature([(0.0, 1.3), (100.0, 1.3)], 1.31)
+    with pytest.raises(MeasureError):
+        lock.next_temperature([(0.0, 1.3)], 1.31)
+
+
+# pull arithmetic
+
+SIMPLE = Fraction(4, 3)
+
+
+def near(ppm):
+    return float(SIMPLE) * (1.0 + ppm * 1e-6)
+
+
+def test_pull_with_free_ratio_above():
+    figures = lock.pull_figures(near(100), near(80), SIMPLE)
+    assert figures["offset_ppm"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["pull_ppm"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["pull_percent"] == pytest.approx(20.0, rel=1e-6)
+
+
+def test_pull_with_free_ratio_below():
+    figures = lock.pull_figures(near(-100), near(-80), SIMPLE)
+    assert figures["offset_ppm"] == pytest.approx(-100.0, rel=1e-6)
+    assert figures["pull_ppm"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["pull_percent"] == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_push_away_is_negative(side):
+    figures = lock.pull_figures(near(side * 100), near(side * 110), SIMPLE)
+    assert figures["pull_ppm"] == pytest.approx(-10.0, rel=1e-6)
+    assert figures["pull_percent"] == pytest.approx(-10.0, rel=1e-6)
+
+
+def test_locked_pair_pulls_all_the_way():
+    assert lock.pull_figures(near(120), float(SIMPLE), SIMPLE)["pull_percent"] == pytest.approx(100.0, rel=1e-6)
+
+
+def test_free_ratio_on_the_simple_ratio_fails():
+    with pytest.raises(MeasureError):
+        lock.pull_figures(float(SIMPLE), near(1), SIMPLE)
+
+
+# frequency measurement
+
+def test_fitted_frequency_of_jittered_edges():
+    period = 1.0 / 33e6
+    edges = [index * period + (1e-12 if index % 2 else -1e-12) for index in range(120)]
+    assert lock.fitted_frequency(edges, 0.0, 1.0) == pytest.approx(33e6, rel=1e-6)
+
+
+def test_fitted_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        lock.fitted_frequency([0.0, 1e-8, 2e-8], 0.0, 1.0)
+
+
+def test_frequencies_in_vector_order(tmp_path):
+    path = record(tmp_path / "run.txt", {"v(ref_clk_ref)": steady(33e6), "v(ptat_clk_ptat)": steady(41e6)})
+    reference, ptat = lock.ring_frequencies(path, ["v(ref_clk_ref)", "v(ptat_clk_ptat)"], VDD / 2, lock.MEASURE)
+    assert reference == pytest.approx(33e6, rel=2e-6)
+    assert ptat == pytest.approx(41e6, rel=2e-6)
+    ratio, _, _ = lock.measure_ratio(path, ["v(ref_clk_ref)", "v(ptat_clk_ptat)"], VDD / 2, lock.MEASURE)
+    assert ratio == pytest.approx(41.0 / 33.0, rel=4e-6)
+
+
+def test_settled_ring_passes_the_first_look(tmp_path):
+    path = record(tmp_path / "run.txt", {"v(clk)": settling(30e6, 1e-3, 0.2e-6)})
+    frequency, = lock.ring_frequencies(path, ["v(clk)"], VDD / 2, lock.MEASURE)
+    assert frequency == pytest.approx(30e6, rel=5e-6)
+
+
+def test_settling_ring_fails_the_first_look(tmp_path):
+    # 1000 ppm high at the enable and settling over 1 us, the lead-in runs 170 ppm above the window
+    path = record(tmp_path / "run.txt", {"v(clk)": settling(30e6, 1e-3, 1e-6)})
+    with pytest.raises(MeasureError, match="settling"):
+        lock.ring_frequencies(path, ["v(clk)"], VDD / 2, lock.MEASURE)
+
+
+def test_short_record_fails(tmp_path):
+    path = record(tmp_path / "run.txt", {"v(clk)": steady(30e6)}, stop=3e-6)
+    with pytest.raises(MeasureError, match="record ends"):
+        lock.ring_frequencies(path, ["v(clk)"], VDD / 2, lock.MEASURE)
+
+
+def test_stopped_ring_fails(tmp_path):
+    path = record(tmp_path / "run.txt", {"v(clk)": steady(0.0)})
+    with pytest.raises(MeasureError):
+        lock.ring_frequencies(path, ["v(clk)"], VDD / 2, lock.MEASURE)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = record(tmp_path / "run.txt", {"v(clk)": steady(30e6)})
+    with pytest.raises(MeasureError):
+        lock.ring_frequencies(path, ["v(ptat_clk_ptat)"], VDD / 2, lock.MEASURE)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        lock.ring_frequencies(str(tmp_path / "none.txt"), ["v(clk)"], VDD / 2, lock.MEASURE)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        lock.ring_frequencies(os.path.join(CASES, "lock_garbled.txt"), ["v(ref_clk_ref)"], VDD / 2, lock.MEASURE)
+
+
+# simulation logs
+
+def test_stopped_simulation_fails():
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        lock.check_log(os.path.join(CASES, "lock_timestep.log"), 0)
+
+
+def test_clean_log_passes_and_exit_code_counts():
+    lock.check_log(os.path.join(CASES, "lock_clean.log"), 0)
+    with pytest.raises(MeasureError):
+        lock.check_log(os.path.join(CASES, "lock_clean.log"), 1)
+
+
+# free copy of the analog top
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_free_copy_moves_only_the_reference_ring():
+    text = lock.free_analog(read_case("lock_analog_continued.spice"))
+    lines = text.splitlines()
+    assert lines[0].split() == [".subckt", lock.FREE_ANALOG, *lock.ANALOG_PORTS, "REF_ENABLE"]
+    assert "xring_ref VDD VSS REF_ENABLE VH_REF VL_REF CLK_REF ring_oscillator" in lines
+    assert "xring_ptat VDD VSS WINDOW VH_PTAT VL_PTAT CLK_PTAT ring_oscillator" in lines
+    assert "xcore VDD VSS ANALOG_EN VH_REF VL_REF VH_PTAT VL_PTAT current_core" in lines
+    assert "cwire_analog_en ANALOG_EN VSS 10f" in lines
+
+
+def test_free_copy_of_the_project_analog_top():
+    with open(os.path.join(lock.ROOT, "spice", "dahrin_analog.spice")) as handle:
+        text = lock.free_analog(handle.read())
+    assert sum("REF_ENABLE" in line for line in text.splitlines()) == 2
+
+
+@pytest.mark.parametrize("name", ["lock_analog_shared_enable.spice", "lock_analog_ports.spice"])
+def test_unexpected_analog_top_fails(name):
+    with pytest.raises(MeasureError):
+        lock.free_analog(read_case(name))
+
+
+def test_missing_analog_top_fails():
+    with pytest.raises(MeasureError):
+        lock.free_analog(read_case("lock_clean.log"))
+
+
+# decks and table
+
+def test_free_deck_holds_the_other_ring():
+    text, vectors = lock.deck_text("run", "free", 37.5, lock.MEASURE, "header.spice", "cells.spice")
+    assert vectors == ["v(ref_clk_ref)", "v(ptat_clk_ptat)"]
+    assert "vref_window ref_window_source 0 0" in text
+    assert "vptat_ref_enable ptat_ref_enable_source 0 0" in text
+    assert "option temp=37.500000" in text
+    assert "rshunt=1e12" in text and "method=gear" in text
+
+
+def test_table_lists_failures():
+    rows = [(Fraction(4, 3), {"t_star_c": 41.25, "offset_ppm": 101.0, "pull_ppm": 3.0, "pull_percent": 2.97}),
+            (Fraction(3, 2), MeasureError("missed"))]
+    table = lock.crossings_table("slow", rows).splitlines()
+    assert table[2] == "| slow | 4:3 | 41.250 | 101.0 | 3.00 | 3.0 |"
+    assert table[3].startswith("| slow | 3:2 | failed: missed")
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert lock.main([]) == 1
