@@ -11,7 +11,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 LOGIC_RTL := rtl/ripple_counter.sv rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
 LOGIC_DIR := build/logic
 
-.PHONY: all netlists logic synth build test sim check sweep clean
+.PHONY: all netlists logic synth build test sim check sweep crossings clean
 
 all: build
 
@@ -68,6 +68,23 @@ check: build test
 # sweep the element length, outside CI
 sweep: build/xschem/sense_element.spice build/xschem/rppd_array.spice
 	python3 benches/element_sweep.py
+
+# run the shortest bench of each block at the crossing corners, outside CI
+# Each bench runs its corners one after another, since signoff gives a bench one
+# run folder. A failed run is reported and the next one starts.
+CROSSING_CORNERS := ss_low_cold ss_low_hot ff_low_hot ff_high_cold ss_bcs ff_wcs
+CROSSING_BENCHES := loop startup
+
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log || tail -n 3 build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

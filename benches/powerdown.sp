@@ -3,13 +3,15 @@ Dahrin power-down current after a conversion, an abort and a restart
 .include spice/dahrin_analog.spice
 .include spice/dahrin_logic.spice
 
-* supplies, analog and logic apart
-vanalog vdda 0 {vdd}
-vlogic vddd 0 {vdd}
+* supplies through 10 ohm, analog and logic apart
+vanalog supply_analog 0 {vdd}
+ranalog supply_analog vdda 10
+vlogic supply_logic 0 {vdd}
+rlogic supply_logic vddd 10
 
-* EN: conversion aborted in its window at 14 us, restarted at 24 us, finished, low from 66 us
-ven en_source 0 pwl(0 0 2u 0 2.001u {vdd} 14u {vdd} 14.001u 0 24u 0 24.001u {vdd}
-+ 66u {vdd} 66.001u 0)
+* EN: conversion aborted in its settle at 6 us, restarted at 10 us, finished, low from 68 us
+ven en_source 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 10u 0 10.001u {vdd}
++ 68u {vdd} 68.001u 0)
 ren en_source en 1k
 
 * circuit
@@ -23,14 +25,16 @@ save v(en) v(done) v(window) i(vanalog) i(vlogic)
 tran 2n 74u
 
 * check the conversions
-meas tran t_restart_done when v(done)=0.5 rise=1 from=24u
-let t_restart_done_us = (t_restart_done - 24e-6) * 1e6
+meas tran t_restart_done when v(done)=0.5 rise=1 from=10u
+let t_restart_done_us = (t_restart_done - 10e-6) * 1e6
 echo "t_restart_done_us = $&t_restart_done_us"
 
-* average analog current with EN low
-meas tran i_abort avg i(vanalog) from=20u to=23.9u
-meas tran i_hold avg i(vanalog) from=63u to=65.9u
-meas tran i_off avg i(vanalog) from=69u to=74u
+* average analog current with EN low, and held after DONE
+* A DONE later than 67 us leaves no hold interval, and the measure then fails.
+let t_hold = t_restart_done + 1e-6
+meas tran i_abort avg i(vanalog) from=7u to=9.9u
+meas tran i_hold avg i(vanalog) from=$&t_hold to=67.9u
+meas tran i_off avg i(vanalog) from=70u to=74u
 let i_abort_analog = -1e6 * i_abort
 let i_analog = -1e6 * i_off
 let i_hold_analog = -1e6 * i_hold

@@ -28,6 +28,10 @@ set top_ptat_op = $&v(xcore.top_ptat)
 destroy all
 
 * ramp from zero with every node discharged
+* The ramp runs with rshunt at 1e13 instead of the project's 1e12. At slow and 0 °C
+* it stopped with "timestep too small" at 6.3 us with 1e12 and 1e11, and ran to the
+* end with 1e13 and without a shunt.
+option rshunt=1e13
 save v(xcore.ve_ref) v(xcore.ve_ptat) v(xcore.top_ref) v(xcore.top_ptat)
 tran 10u 20m uic
 

@@ -2,8 +2,9 @@ Dahrin code shift over the supply range
 .include spice/current_core.spice
 .include spice/dahrin_analog.spice
 
-* supply and enable
-vsupply vdd 0 {vdd}
+* supply through 10 ohm, and enable
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
 ven en_source 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
 ren en_source en 1k
 xen_buf enable en vdd 0 sg13g2_buf_1

@@ -3,9 +3,11 @@ Dahrin whole circuit, one conversion
 .include spice/dahrin_analog.spice
 .include spice/dahrin_logic.spice
 
-* supplies, analog and logic apart
-vanalog vdda 0 {vdd}
-vlogic vddd 0 {vdd}
+* supplies through 10 ohm, analog and logic apart
+vanalog supply_analog 0 {vdd}
+ranalog supply_analog vdda 10
+vlogic supply_logic 0 {vdd}
+rlogic supply_logic vddd 10
 ven en_source 0 pulse(0 {vdd} 2u 1n 1n 1 2)
 ren en_source en 1k
 

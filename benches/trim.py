@@ -20,12 +20,21 @@ SWEEP_C = (0.0, 100.0, 5.0)
 COLD_C, MIDDLE_C, HOT_C = 0.0, 50.0, 100.0
 LEVELS = (0.75, 1.0, 1.3)
 ENABLE_AT = 20e-9
-SETTLE = 0.8e-6
-STOP = 1.55e-6
+
+# Skip the first 0.3 us of each ring run, while the ring's local bias settles
+# by a few hundred ppm. The run is kept short to hold 1.5 CPU minutes a sample.
+SETTLE = 0.3e-6
+STOP = 0.6e-6
+
+# Hold the step to 0.5 ns. At 2 ns the period wandered by 46 ps rms and the
+# mean frequency read 0.8 % low, and the run took longer.
 MAX_STEP = 0.5e-9
-MINIMUM_EDGES = 12
+MINIMUM_EDGES = 5
 LEVEL_TOLERANCE = 0.02
 
+# Reach the array tops and master diodes by their hierarchical names. A wrong
+# top name leaves the injection on a node of its own, which the level check
+# catches, and a wrong device name stops ngspice.
 CORE = "xdut.xcore"
 CHANNELS = {
     "ref": {"top": f"{CORE}.top_ref", "master": f"@n.{CORE}.xref_mirror.xmmaster.nsg13_lv_pmos[ids]",
@@ -43,19 +52,19 @@ DECK = """Dahrin mismatch set of one sample
 .option rshunt=1e12
 
 * supply
-* The decoupling capacitor keeps the run going: on 10 ohm alone the
-* simulator stopped with 'timestep too small' at vdd once both rings ran.
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
-cdecouple vdd 0 100p
 
 * enables
 ven en_source 0 {vdd}
 ren en_source en_in 1k
 xen_buffer analog_en en_in vdd 0 sg13g2_buf_1
-vring ring_source 0 pulse(0 {vdd} {enable_at} 1n 1n 1 2)
-rring ring_source ring_in 1k
-xring_buffer ring_enable ring_in vdd 0 sg13g2_buf_1
+vref_source ref_source 0 pulse(0 {vdd} {enable_at} 1n 1n 1 2)
+rref ref_source ref_in 1k
+xref_buffer ref_enable ref_in vdd 0 sg13g2_buf_1
+vptat_source ptat_source 0 pulse(0 {vdd} {enable_at} 1n 1n 1 2)
+rptat ptat_source ptat_in 1k
+xptat_buffer ptat_enable ptat_in vdd 0 sg13g2_buf_1
 
 * core, rings and clock loads
 {instance}
@@ -97,18 +106,24 @@ set ptat_here = $&current
 """
 
 LEVEL = """
-* run both rings with each master at {factor} times its middle current
+* set each master to {factor} times its middle current
 let inject_ref = {factor} * $ref_middle - $ref_here
 let inject_ptat = {factor} * $ptat_middle - $ptat_here
 alter iinject_ref dc = $&inject_ref
 alter iinject_ptat dc = $&inject_ptat
+"""
+
+RUN = """
+* run the {ring} ring alone
+alter @v{ring}_source[pulse] = [ 0 {vdd} {enable_at} 1n 1n 1 2 ]
+alter @v{other}_source[pulse] = [ 0 0 {enable_at} 1n 1n 1 2 ]
 tran {step} {stop}
-wrdata {data} {clocks} {masters}
+wrdata {data} {clock} {masters}
 """
 
 
-def level_file(index):
-    return f"trim_level_{index + 1}.txt"
+def run_file(ring, index):
+    return f"trim_{ring}_{index + 1}.txt"
 
 
 def environment(name):
@@ -174,6 +189,12 @@ def split_analog(analog_text, cells_text):
 
 
 def write_deck(folder, header, netlist, vdd, temperature):
+    # A current source on the top of each array moves that channel's master
+    # current, since the op-amp holds the array at V_E and the follower carries
+    # the array current plus the source's. The sweep and every ring run share one
+    # netlist and one ngspice run, so every device keeps one mismatch draw
+    # throughout. The rings run one at a time, because together they pulled each
+    # other's period by several hundred ppm over each beat.
     with open(os.path.join(ROOT, "spice", "dahrin_analog.spice")) as handle:
         analog_text = handle.read()
     with open(netlist) as handle:
@@ -184,8 +205,8 @@ def write_deck(folder, header, netlist, vdd, temperature):
         handle.write(split)
 
     # connect the split top by port name
-    nets = {"VDD": "vdd", "VSS": "0", "ANALOG_EN": "analog_en", "WINDOW": "ring_enable",
-            "CLK_REF": "clk_ref", "CLK_PTAT": "clk_ptat", "REF_ENABLE": "ring_enable"}
+    nets = {"VDD": "vdd", "VSS": "0", "ANALOG_EN": "analog_en", "WINDOW": "ptat_enable",
+            "CLK_REF": "clk_ref", "CLK_PTAT": "clk_ptat", "REF_ENABLE": "ref_enable"}
     unknown = [port for port in ports if port not in nets]
     if unknown:
         raise MeasureError(f"dahrin_analog has ports that this bench does not drive: {', '.join(unknown)}")
@@ -193,10 +214,13 @@ def write_deck(folder, header, netlist, vdd, temperature):
 
     clocks = " ".join(channel["clock"] for channel in CHANNELS.values())
     masters = " ".join(channel["master"] for channel in CHANNELS.values())
-    levels = "".join(
-        LEVEL.format(factor=factor, step=f"{MAX_STEP:g}", stop=f"{STOP:g}", data=level_file(index),
-                     clocks=clocks, masters=masters)
-        for index, factor in enumerate(LEVELS))
+    levels = ""
+    for index, factor in enumerate(LEVELS):
+        levels += LEVEL.format(factor=factor)
+        for ring, other in (("ref", "ptat"), ("ptat", "ref")):
+            levels += RUN.format(ring=ring, other=other, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
+                                 step=f"{MAX_STEP:g}", stop=f"{STOP:g}", data=run_file(ring, index),
+                                 clock=CHANNELS[ring]["clock"], masters=masters)
     deck = DECK.format(
         header=header, netlist=netlist, root=ROOT, analog=analog, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
         instance=instance, ref_top=CHANNELS["ref"]["top"], ptat_top=CHANNELS["ptat"]["top"],
@@ -334,35 +358,33 @@ def read_sweep(folder):
     return temperatures, currents
 
 
-def read_level(folder, index):
-    """Master currents at the operating point and ring frequencies of one level."""
-    name = level_file(index)
+def read_run(folder, ring, index):
+    """Master current at the operating point and mean frequency of one ring run."""
+    name = run_file(ring, index)
     table = load_table(os.path.join(folder, name), "time")
     time = table["time"]
     if time[-1] < STOP * (1 - 1e-6):
         raise MeasureError(f"{name}: the run ended at {time[-1]:.4g} s, before {STOP:.4g} s")
-    result = {}
-    for channel_name, channel in CHANNELS.items():
-        current = float(column(table, channel["master"])[0])
-        if not current > 0:
-            raise MeasureError(f"{name}: the {channel_name} master current is not positive")
-        frequency = ring_frequency(time, column(table, channel["clock"]), ENABLE_AT + SETTLE)
-        result[channel_name] = (current, frequency)
-    return result
+    current = float(column(table, CHANNELS[ring]["master"])[0])
+    if not current > 0:
+        raise MeasureError(f"{name}: the {ring} master current is not positive")
+    return current, ring_frequency(time, column(table, CHANNELS[ring]["clock"]), ENABLE_AT + SETTLE)
 
 
 def ring_curves(folder, middle_currents):
     """Each channel's (currents, frequencies), checked against the levels asked for."""
-    curves = {name: ([], []) for name in CHANNELS}
-    for index, factor in enumerate(LEVELS):
-        level = read_level(folder, index)
-        for name, (current, frequency) in level.items():
-            wanted = factor * middle_currents[name]
+    curves = {}
+    for ring in CHANNELS:
+        currents, frequencies = [], []
+        for index, factor in enumerate(LEVELS):
+            current, frequency = read_run(folder, ring, index)
+            wanted = factor * middle_currents[ring]
             if abs(current / wanted - 1) > LEVEL_TOLERANCE:
-                raise MeasureError(f"{level_file(index)}: the {name} master carries {current:.4g} A "
-                                   f"against {wanted:.4g} A; the injection did not reach the array top")
-            curves[name][0].append(current)
-            curves[name][1].append(frequency)
+                raise MeasureError(f"{run_file(ring, index)}: the {ring} master carries {current:.4g} A "
+                                   f"against {wanted:.4g} A, so the injection missed the array top")
+            currents.append(current)
+            frequencies.append(frequency)
+        curves[ring] = (currents, frequencies)
     return curves
 
 

@@ -2,8 +2,9 @@ Dahrin wake-up of the core and both rings
 .include spice/current_core.spice
 .include spice/dahrin_analog.spice
 
-* supply and enable
-vsupply vdd 0 {vdd}
+* supply through 10 ohm, and enable
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
 ven en_source 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 ren en_source en 1k
 xen_buf enable en vdd 0 sg13g2_buf_1
@@ -20,10 +21,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* loosen the node tolerance to 10 uV
-* Newton stalled at 1 uV on static nodes near a rail, the EN buffer's inner node at fast
-* and 0 C, and the run stopped with "timestep too small".
-option vntol=1e-5
 save v(en) v(clk_ref) v(clk_ptat) v(xdut.xcore.ve_ref) v(xdut.xcore.ve_ptat)
 tran 2n 12u
 

@@ -148,3 +148,111 @@ Second review of the plan
        and the two elements' disturbances must differ by at most 0.2 mV.
      - The wakeup bench prints each element's disturbance. The model is not built yet,
        so pending with this rule.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At slow and 27 °C the code moved 6.1 °C from 1.08 to 1.32 V. At ss and 1.08 V a
+       ring's period fits T = a / I + b with b about a fifth of T, and b changes with the
+       supply, so rings at unequal currents do not cancel it.
+     - blocks supply shift
+     - The ring was redesigned with MOS node capacitors and gates at twice the channel
+       current, which halves its ratio change over the supply at slow. Eleven attempts
+       are recorded in the design notes. b is still a fifth of the period.
+     - ``supply_shift`` row at every corner and the ``ring_linearity`` rows, in CI. The
+       ring rows are unmet and pending.
+   * - 17
+     - The rings locked 1:1 at slow and 100 °C (CODE 1024.02), since they ran at equal
+       frequency near 49 °C and both op-amps shared one bias line.
+     - blocks accuracy
+     - f_PTAT / f_REF is 1.37 at 50 °C, from a shorter rhigh array. Each op-amp has its
+       own bias line, and each ring decouples its local bias with 2 pF MOS capacitors.
+     - ``lock`` bench at every corner and the ratio-band rows of the ``trim`` bench over
+       20 samples, in CI.
+   * - 18
+     - Every bench fed VDD from an ideal source, and the slow wakeup and supply runs
+       stopped with "timestep too small".
+     - blocks wake-up and supply shift
+     - Every bench feeds VDD through 10 ohm, the macro carries 10 pF of MIM decoupling,
+       and rshunt = 1e12 is set. The stops were traced to the gate current of the kit's
+       MOS model on high-impedance bias nodes.
+     - Every bench in CI. The rshunt comparison run is in the design notes.
+   * - 19
+     - A whole-circuit transient took 18 to 21 CPU minutes, and CI took 51 to 60 minutes
+       before the model, mismatch set or drawn core.
+     - risks CI's time limit
+     - Benches are capped at 40 CPU minutes a run, and the mismatch set runs short
+       block simulations.
+     - CI's own time, reported per bench with each landing.
+   * - 20
+     - The leaf schematics were grids of devices joined by labels, so no topology could be
+       read from them.
+     - risks review and LVS debug
+     - The ring and the cells changed since are drawn with wires, signal flow from left to
+       right.
+     - Reading the schematics. The remaining cells are redrawn before their layout.
+   * - 21
+     - The first REF period after a wake is about five times long, and the divider counts
+       it as one period of the settle.
+     - risks accuracy
+     - The settle is 128 REF periods, so the window opens well after the bias has
+       recovered.
+     - ``top`` and ``wakeup`` benches, in CI.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - A ratio band of 1.08 to 1.85 left no room for mismatch at slow, 0 °C and at fast,
+       100 °C.
+     - blocks the ratio band
+     - The band is 1.03 to 1.94, 3 % clear of 1:1 and 2:1.
+     - Ratio-band rows of the ``trim`` bench over 20 samples at every corner, in CI.
+   * - 23
+     - The ratio crosses 5:4, 4:3, 3:2, 5:3 and 7:4, so the closest approach to a simple
+       ratio is zero and cannot show a lock.
+     - risks inaccuracy
+     - Each lock range must stay under 100 ppm. The free ratio is set 100 ppm off the
+       lowest-order crossing, and the pull toward it is bounded.
+     - ``lock`` bench at every corner, in CI. ``make lock-crossings`` steps through every
+       crossing, outside CI.
+   * - 24
+     - A supply rule tested at r = 1.37 lets the error grow toward the band's ends.
+     - risks inaccuracy
+     - The ratio change over the supply is held at r = 1.03 and 1.94, with b under 1 % of
+       the period.
+     - ``ring_linearity`` rows at every corner, 0 and 100 °C, in CI. Unmet and pending.
+   * - 25
+     - The inaccuracy table did not add up, and a 0.2 mV difference of the wake
+       disturbances is 0.21 °C.
+     - risks inaccuracy
+     - Systematic terms add linearly and random ones as a root-sum-square, and the two
+       wake disturbances may differ by at most 0.05 mV.
+     - The model's inaccuracy figure (not built yet, pending) and the wakeup bench's
+       kick difference, in CI.
+   * - 26
+     - A stage of 5 fF at 26 MHz is parasitic-dominated, and at 10 fF the node charging
+       alone is 2.2 µA.
+     - risks supply current
+     - The op-amps run at about 0.28 µA each and the V_L diodes on quarter copies. The
+       ring current is taken from the power bench.
+     - ``supply_current`` row and the energy stretch row, in CI.

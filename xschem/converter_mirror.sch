@@ -37,24 +37,24 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=ENABLE}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
 T {pulls VH to VDD in power-down} 840 60 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1200 0 0 0 {name=MCOPYLOW model=sg13_lv_pmos spiceprefix=X w=16u l=1u m=1 extra="ad=5.44p as=5.44p pd=32.68u ps=32.68u"}
+C {devices/pmos4.sym} 1200 0 0 0 {name=MCOPYLOW model=sg13_lv_pmos spiceprefix=X w=4u l=1u m=1 extra="ad=1.36p as=1.36p pd=8.68u ps=8.68u"}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=COPYLOW}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=VH}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {1:1 copy for the V_L diode} 1140 60 0 0 0.2 0.2 {}
+T {quarter copy for the V_L diode, to save current} 1140 60 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1500 0 0 0 {name=MCOPYLOWOFF model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sig_type=std_logic lab=COPYLOW}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=ENABLE}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l23 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {drain-side switch leaves the copy ratio alone} 1440 60 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 0 260 0 0 {name=MDIODELOW model=sg13_lv_nmos spiceprefix=X w=4u l=1u m=1 extra="ad=1.36p as=1.36p pd=8.68u ps=8.68u"}
+C {devices/nmos4.sym} 0 260 0 0 {name=MDIODELOW model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {V_L diode, fixed by the ring interface} -60 320 0 0 0.2 0.2 {}
+T {V_L diode at the quarter copy's density} -60 320 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 260 0 0 {name=MDIODELOWOFF model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l29 sig_type=std_logic lab=VL}
 C {devices/lab_pin.sym} 280 260 0 0 {name=l30 sig_type=std_logic lab=ENABLE_B}

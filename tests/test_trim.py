@@ -1,0 +1,298 @@
+"""Mismatch set figure tests"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import trim  # noqa: E402
+from trim import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+TEMPERATURES = np.arange(0.0, 101.0, 5.0)
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def write_sweep(folder, currents):
+    master_ref, master_ptat = (trim.CHANNELS[name]["master"] for name in ("ref", "ptat"))
+    with open(os.path.join(folder, trim.SWEEP_FILE), "w") as handle:
+        handle.write(f"temp-sweep {master_ref} {master_ptat}\n")
+        for temperature, ref, ptat in zip(TEMPERATURES, currents["ref"], currents["ptat"]):
+            handle.write(f"{temperature:.8e} {ref:.12e} {ptat:.12e}\n")
+
+
+def write_run(folder, ring, index, currents, frequency, stop=trim.STOP):
+    """A run file whose clock is a sine of the given frequency after the enable."""
+    time = np.arange(0.0, stop + 1e-13, 0.05e-9)
+    phase = 2 * math.pi * frequency * np.clip(time - trim.ENABLE_AT, 0.0, None)
+    clock = 0.5 * VDD * (1 + np.sin(phase))
+    clock[time < trim.ENABLE_AT] = VDD
+    master_ref, master_ptat = (trim.CHANNELS[name]["master"] for name in ("ref", "ptat"))
+    with open(os.path.join(folder, trim.run_file(ring, index)), "w") as handle:
+        handle.write(f"time {trim.CHANNELS[ring]['clock']} {master_ref} {master_ptat}\n")
+        for moment, level in zip(time, clock):
+            handle.write(f"{moment:.12e} {level:.9e} {currents['ref']:.12e} {currents['ptat']:.12e}\n")
+
+
+def sweep_currents(ref_ppm=0.0, ptat_ppm=2470.0):
+    offset = TEMPERATURES - 50.0
+    return {
+        "ref": 0.5e-6 * (1 + ref_ppm * 1e-6 * offset),
+        "ptat": 0.45e-6 * (1 + ptat_ppm * 1e-6 * offset),
+    }
+
+
+def write_sample(folder, gains, ref_ppm=0.0, ptat_ppm=2470.0, offsets=None):
+    """Sweep and six ring runs with f = offset + gain I, on the levels the bench asks for."""
+    offsets = offsets or {"ref": 0.0, "ptat": 0.0}
+    currents = sweep_currents(ref_ppm, ptat_ppm)
+    write_sweep(folder, currents)
+    middle = {name: float(values[10]) for name, values in currents.items()}
+    for index, factor in enumerate(trim.LEVELS):
+        level = {name: factor * middle[name] for name in middle}
+        for ring in trim.CHANNELS:
+            write_run(folder, ring, index, level, offsets[ring] + gains[ring] * level[ring])
+    return currents
+
+
+# interpolation in current
+
+def test_parabola_through_three_points_is_exact():
+    print("interpolating a known parabola between its points")
+    currents = [0.375e-6, 0.5e-6, 0.65e-6]
+
+    def curve(current):
+        return 2e6 + 6e13 * current - 1e19 * current**2
+
+    frequencies = [curve(current) for current in currents]
+    for current in (0.4e-6, 0.5e-6, 0.61e-6):
+        assert trim.interpolate(currents, frequencies, current) == pytest.approx(curve(current), rel=1e-12)
+
+
+def test_interpolation_keeps_scale():
+    print("checking that a doubled gain doubles the frequency")
+    currents = [0.375e-6, 0.5e-6, 0.65e-6]
+    single = trim.interpolate(currents, [6.4e13 * value for value in currents], 0.45e-6)
+    double = trim.interpolate(currents, [12.8e13 * value for value in currents], 0.45e-6)
+    assert single == pytest.approx(28.8e6, rel=1e-12)
+    assert double == pytest.approx(2 * single, rel=1e-12)
+
+
+def test_interpolation_refuses_to_extrapolate_or_repeat():
+    print("checking currents outside the curve and a repeated point")
+    currents = [0.375e-6, 0.5e-6, 0.65e-6]
+    frequencies = [24e6, 32e6, 41.6e6]
+    with pytest.raises(MeasureError):
+        trim.interpolate(currents, frequencies, 0.7e-6)
+    with pytest.raises(MeasureError):
+        trim.interpolate(currents, frequencies, 0.3e-6)
+    with pytest.raises(MeasureError):
+        trim.interpolate([0.375e-6, 0.5e-6, 0.5e-6], frequencies, 0.45e-6)
+    with pytest.raises(MeasureError):
+        trim.interpolate(currents[:2], frequencies[:2], 0.45e-6)
+
+
+# first-order coefficient
+
+@pytest.mark.parametrize("coefficient", [0.0, 170.0, -300.0, 2470.0])
+def test_first_order_of_known_line(coefficient):
+    print(f"fitting a line of {coefficient} ppm/K")
+    values = 0.5e-6 * (1 + coefficient * 1e-6 * (TEMPERATURES - 50.0))
+    assert trim.first_order_ppm(TEMPERATURES, values) == pytest.approx(coefficient, abs=1e-6)
+
+
+def test_first_order_keeps_sign_and_ignores_level():
+    print("checking sign and level of the fit")
+    rising = 0.5e-6 * (1 + 200e-6 * (TEMPERATURES - 50.0))
+    assert trim.first_order_ppm(TEMPERATURES, rising) > 199
+    assert trim.first_order_ppm(TEMPERATURES, rising[::-1]) < -199
+    assert trim.first_order_ppm(TEMPERATURES, 3 * rising) == pytest.approx(200.0, abs=1e-6)
+
+
+def test_first_order_rejects_bad_input():
+    print("checking short, unequal and flat inputs")
+    with pytest.raises(MeasureError):
+        trim.first_order_ppm([0.0, 100.0], [1.0, 1.1])
+    with pytest.raises(MeasureError):
+        trim.first_order_ppm(TEMPERATURES, np.ones(TEMPERATURES.size - 1))
+    with pytest.raises(MeasureError):
+        trim.first_order_ppm(np.full(5, 27.0), np.ones(5))
+
+
+# frequency from edges
+
+def test_mean_frequency_of_known_edges():
+    print("fitting the period of evenly spaced and jittered edges")
+    period = 1 / 32e6
+    edges = np.arange(20) * period + 0.3e-6
+    assert trim.mean_frequency(edges) == pytest.approx(32e6, rel=1e-12)
+    jitter = np.where(np.arange(20) % 2, 50e-12, -50e-12)
+    assert trim.mean_frequency(edges + jitter) == pytest.approx(32e6, rel=2e-4)
+
+
+def test_mean_frequency_needs_edges():
+    print("checking too few edges")
+    with pytest.raises(MeasureError):
+        trim.mean_frequency(np.arange(trim.MINIMUM_EDGES - 1) * 30e-9)
+
+
+def test_ring_frequency_skips_the_start():
+    print("measuring a clock that changes frequency before the window")
+    time = np.arange(0.0, 1.5e-6, 0.05e-9)
+    frequency = np.where(time < 0.5e-6, 20e6, 30e6)
+    phase = 2 * math.pi * np.cumsum(frequency) * 0.05e-9
+    clock = 0.5 * VDD * (1 + np.sin(phase))
+    assert trim.ring_frequency(time, clock, 0.55e-6) == pytest.approx(30e6, rel=1e-4)
+
+
+# whole sample on made-up curves
+
+def test_sample_with_known_answer(tmp_path):
+    print("measuring a sample with gains of 64 and 80 MHz/uA")
+    gains = {"ref": 64e12, "ptat": 80e12}
+    currents = write_sample(str(tmp_path), gains)
+    figures = trim.measure(str(tmp_path))
+    expected_0c = gains["ptat"] * currents["ptat"][0] / (gains["ref"] * currents["ref"][0])
+    expected_100c = gains["ptat"] * currents["ptat"][-1] / (gains["ref"] * currents["ref"][-1])
+    assert figures["ratio_0c"] == pytest.approx(expected_0c, rel=2e-4)
+    assert figures["ratio_100c"] == pytest.approx(expected_100c, rel=2e-4)
+    assert figures["gain_ratio"] == pytest.approx(80 / 64, rel=2e-4)
+    assert figures["iref_ppm_per_k"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["iptat_ppm_per_k"] == pytest.approx(2470.0, abs=1e-6)
+    assert figures["f_ref_mhz"] == pytest.approx(32.0, rel=2e-4)
+    assert figures["f_ptat_mhz"] == pytest.approx(36.0, rel=2e-4)
+
+
+def test_swapped_channels_are_told_apart(tmp_path):
+    print("measuring the same sample with the two ring gains exchanged")
+    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
+    straight = trim.measure(str(tmp_path))
+    write_sample(str(tmp_path), {"ref": 80e12, "ptat": 64e12})
+    swapped = trim.measure(str(tmp_path))
+    assert straight["gain_ratio"] == pytest.approx(1.25, rel=2e-4)
+    assert swapped["gain_ratio"] == pytest.approx(0.8, rel=2e-4)
+    assert swapped["ratio_0c"] == pytest.approx(straight["ratio_0c"] * 0.64, rel=2e-4)
+
+
+def test_offset_curve_is_followed(tmp_path):
+    print("measuring rings whose frequency has an offset in current")
+    gains = {"ref": 64e12, "ptat": 64e12}
+    offsets = {"ref": 4e6, "ptat": -2e6}
+    currents = write_sample(str(tmp_path), gains, offsets=offsets)
+    figures = trim.measure(str(tmp_path))
+    ref = offsets["ref"] + gains["ref"] * currents["ref"][0]
+    ptat = offsets["ptat"] + gains["ptat"] * currents["ptat"][0]
+    assert figures["ratio_0c"] == pytest.approx(ptat / ref, rel=2e-4)
+
+
+@pytest.mark.parametrize("ptat_ppm", [2470.0, -1500.0])
+def test_min_and_max_in_both_orders(tmp_path, ptat_ppm):
+    print(f"checking the ratio band with I_PTAT at {ptat_ppm} ppm/K")
+    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12}, ptat_ppm=ptat_ppm)
+    figures = trim.measure(str(tmp_path))
+    assert figures["ratio_0c"] != pytest.approx(figures["ratio_100c"], rel=1e-2)
+    assert figures["ratio_min"] == min(figures["ratio_0c"], figures["ratio_100c"])
+    assert figures["ratio_max"] == max(figures["ratio_0c"], figures["ratio_100c"])
+    cold_is_low = ptat_ppm > 0
+    assert (figures["ratio_min"] == figures["ratio_0c"]) is cold_is_low
+
+
+def test_level_missed_by_the_injection_fails(tmp_path):
+    print("checking a run whose master current did not move")
+    currents = write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
+    middle = {name: float(values[10]) for name, values in currents.items()}
+    write_run(str(tmp_path), "ptat", 0, middle, 36e6)
+    with pytest.raises(MeasureError, match="injection"):
+        trim.measure(str(tmp_path))
+
+
+# missing and garbled ngspice output
+
+def test_missing_run_file_fails(tmp_path):
+    print("checking a sample with one ring run missing")
+    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
+    os.remove(os.path.join(str(tmp_path), trim.run_file("ref", 2)))
+    with pytest.raises(MeasureError, match="no such file"):
+        trim.measure(str(tmp_path))
+
+
+def test_short_run_fails(tmp_path):
+    print("checking a ring run that ended early")
+    currents = write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
+    level = {name: float(values[10]) for name, values in currents.items()}
+    write_run(str(tmp_path), "ref", 1, level, 32e6, stop=0.8 * trim.STOP)
+    with pytest.raises(MeasureError, match="ended"):
+        trim.measure(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["trim_sweep_garbled.txt", "trim_sweep_cut.txt", "trim_sweep_nan.txt"])
+def test_garbled_sweep_fails(name):
+    print(f"reading {name}")
+    with pytest.raises(MeasureError):
+        trim.load_table(case(name), "temp-sweep")
+
+
+def test_sweep_with_wrong_range_fails(tmp_path):
+    print("checking a sweep that stops short of 100 C")
+    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
+    path = os.path.join(str(tmp_path), trim.SWEEP_FILE)
+    with open(path) as handle:
+        lines = handle.readlines()
+    with open(path, "w") as handle:
+        handle.writelines(lines[:-1])
+    with pytest.raises(MeasureError, match="sweep"):
+        trim.measure(str(tmp_path))
+
+
+def test_wrong_scale_fails(tmp_path):
+    print("checking a sweep file read as a transient")
+    with pytest.raises(MeasureError, match="header"):
+        trim.load_table(case("trim_sweep_cut.txt"), "time")
+
+
+def test_log_with_stopped_run_fails():
+    print("checking the ngspice logs")
+    with pytest.raises(MeasureError, match="Timestep too small"):
+        trim.check_log(case("trim_timestep.log"))
+    trim.check_log(case("trim_clean.log"))
+
+
+# split of the analog top
+
+def test_reference_ring_enable_is_brought_out():
+    print("splitting the reference ring's enable from ANALOG_EN")
+    with open(case("trim_analog.spice")) as handle:
+        analog = handle.read()
+    with open(case("trim_cells.spice")) as handle:
+        cells = handle.read()
+    ports, text = trim.split_analog(analog, cells)
+    assert ports == ["VDD", "VSS", "ANALOG_EN", "WINDOW", "CLK_REF", "CLK_PTAT", "REF_ENABLE"]
+    lines = text.splitlines()
+    assert "xring_ref VDD VSS REF_ENABLE VH_REF VL_REF CLK_REF ring_oscillator" in lines
+    assert "xring_ptat VDD VSS WINDOW VH_PTAT VL_PTAT CLK_PTAT ring_oscillator" in lines
+    assert lines[0].startswith(".subckt dahrin_analog_split ")
+    assert lines[-1] == ".ends dahrin_analog_split"
+
+
+def test_split_without_reference_ring_fails():
+    print("checking an analog top whose rings drive no CLK_REF")
+    with open(case("trim_analog.spice")) as handle:
+        analog = handle.read().replace("CLK_REF", "CLOCK_A")
+    with open(case("trim_cells.spice")) as handle:
+        cells = handle.read()
+    with pytest.raises(MeasureError):
+        trim.split_analog(analog, cells)
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    print("checking a run with no signoff environment")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim.main() == 1

@@ -163,6 +163,70 @@ copy, which runs the PTAT ring and counter at up to 1.77 f_REF and adds about 2 
 typical, where the power bench reads 17.8 µA of the 20 µA limit. The choice
 waits for the model's inaccuracy figure, which weighs quantisation against power.
 
+## Ring linearity
+
+The supply shift at slow comes from the ring, whose period fits T = a / I + b with b
+about a fifth of T at ss and 1.08 V. For two rings at currents r apart, the frequency
+ratio moves by (r - 1) times the change of b / T with the supply, so b must stay small
+and, above all, must not change with the supply.
+
+Each attempt below ran one ring alone at ss and 27 °C (0 °C where marked), on an ideal
+channel current into a 16/1 µm master and a V_L diode at the same density, at 0.5, 0.515
+and 0.97 µA and at 1.08 and 1.32 V. The fit takes b from the three currents at each
+supply, and the last column is the change of f(0.97 µA) / f(0.5 µA) from 1.08 to
+1.32 V. These runs used a private copy of the kit's MOS models with the gate current
+switched off (see "Gate current stops the simulator" below), since with it most of them
+stopped before the end. Gate current is a few pA at these nodes and does not set a period.
+
+| Attempt | f at 1.08 V (MHz) | b / T at 1.08 V | Ratio change at r = 1.94 |
+|---|---|---|---|
+| first cut (0.5/0.5 µm gates, no node capacitor) | 27.1 | 14 % | -4.0 % |
+| 10 fF ideal node capacitors, gates at twice the channel current | 18.5 | 26 % | -2.1 % |
+| three inverters a stage, small one first | 25.1 | 20 % | -2.4 % |
+| gates and their diodes at L = 1 µm and 2 µm | 22.2 and 18.7 | 20 and 23 % | -2.3 and -2.1 % |
+| first inverter 0.5/1.0 µm and 1.5/3.0 µm | 20.6 and 15.9 | 18 and 15 % | -2.1 and -1.1 % |
+| 1 and 2 fF from the second inverter back to the stage input | 21.2 and 20.1 | 21 % | -2.5 and -1.8 % |
+| gates in weak inversion (8/1 and 16/1 µm), no node capacitor | 14.9 | 30 % | -4.5 % |
+| every mirror device at L = 2 µm | 21.8 | 35 % | -4.5 % |
+| local bias capacitors 16/16 µm instead of 8/8 µm | 21.9 | 24 % | -2.3 % (-2.8 % at 8/8) |
+| 4 and 8 fF of feedback with 16/16 µm bias capacitors | 18.4 and 15.9 | 20 and 23 % | +0.6 and +2.1 %, with -1 to -10 % at tt |
+| chosen: 0.6/0.6 µm MOS capacitors from each node to both rails, 2/0.5 µm gates, 16/16 µm bias capacitors | 23.1 (0 °C) | 26 % | -1.3 % (0 °C), -2.4 % (tt), -3.0 % (ff, 100 °C) |
+
+The stronger first inverters helped only at a cost that the supply current cannot carry
+(8.7 and 21.8 µA a ring at tt, mostly crowbar current through the slow ramp). Strong
+feedback made the stage hysteretic, and the period then jumped between modes.
+
+Two causes were found in the waveforms of the 0.5/1.0 µm inverter run. Over a period,
+the ramps from a rail to the switching point took 41.4 ns at 0.5 µA and 23.8 ns at
+0.97 µA, 11 % more charge per ramp at the higher current. The inverter delays after the
+ramps took 7.1 and 5.5 ns. Fitted alone, the ramps give about 4.9 ns of b and the delays
+about 3.8 ns. The ramp part comes from the gate currents, which do not follow the
+channel current. In a DC run of the bias chain the PMOS gate carried 1.93 times the
+channel current at 0.5 µA and 1.81 times at 0.97 µA, and the NMOS gate 3.83 and 3.44
+times (twice its design ratio, from its drain voltage against its diode's). While the ring
+runs, the PMOS gate carried only 1.46 times, because the edges kick the local bias node
+and its diode rectifies the kicks into a 22 mV shift. The delay part is the first
+inverter, which at ss and 1.08 V sits near threshold when the slow ramp crosses and so
+lags it by an amount that grows with the logarithm of the ramp rate.
+
+Neither part was removed at 26 MHz within the supply-current budget. The ring rows of
+the project's own configuration (b under 1 % of the period, ratio change under 0.05 %)
+stay unmet and pending with the figures of the ring_linearity bench.
+
+## Gate current stops the simulator
+
+The "timestep too small" stops that ended the first cut's slow wakeup and supply runs were
+traced to the gate-current part of the kit's PSP model. A ring deck that stopped within
+0.2 µs was run in eight variants of its options (reltol, abstol, trapezoidal method). With
+the kit's models seven of the eight stopped, each at another time and always naming the
+master node vh. With a private copy of the model parameters that set swigate = 0, all eight
+ran to the end, while swgidl, swimpact or swjuncap at 0 did not help. Turning the gate
+current off in only the two devices on vh (the master and its copy) was enough. The stop
+needs a high-impedance bias node with large gates on it, and it survives a step of
+2.5e-21 s, so a device current that does not settle is the likely mechanism rather than a
+stiff node. The benches keep the kit's models as they are. rshunt = 1e12 stays in the
+project's options, because the earlier runs that it made end still end with it.
+
 ## Supply shift at slow
 
 **The code moved by 6.0 °C from 1.08 to 1.32 V at slow and 27 °C**, against 0.88 °C
