@@ -73,7 +73,7 @@ sweep: build/xschem/sense_element.spice build/xschem/rppd_array.spice
 # Each bench runs its corners one after another, since signoff gives a bench one
 # run folder. A failed run is reported and the next one starts.
 CROSSING_CORNERS := ss_low_cold ss_low_hot ff_low_hot ff_high_cold ss_bcs ff_wcs
-CROSSING_BENCHES := loop startup
+CROSSING_BENCHES := loop startup ring_linearity
 
 crossings: build
 	@mkdir -p build/crossings

@@ -181,37 +181,37 @@ C {lab_pin.sym} 220 1070 0 0 {name=l122 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 220 1130 0 0 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1100 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {drives a buf_1 input, about 2 fF} 140 1150 0 0 0.2 0.2 {}
-C {nmos4.sym} 200 1320 0 0 {name=M_NODE_0N model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.6u m=1 extra="ad=0.204p as=0.204p pd=1.88u ps=1.88u"}
+C {nmos4.sym} 200 1320 0 0 {name=M_NODE_0N model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
 C {lab_pin.sym} 180 1320 2 0 {name=lc0nmosg sig_type=std_logic lab=NODE_0}
 C {lab_pin.sym} 220 1290 0 0 {name=lc0nmosd sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1350 0 0 {name=lc0nmoss sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1320 0 0 {name=lc0nmosb sig_type=std_logic lab=VSS}
 T {MOS cap to VSS: sets the node charge, so f follows I / (3 C V_DD)} 140 1370 0 0 0.2 0.2 {}
-C {pmos4.sym} 600 1320 0 0 {name=M_NODE_0P model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.6u m=1 extra="ad=0.204p as=0.204p pd=1.88u ps=1.88u"}
+C {pmos4.sym} 600 1320 0 0 {name=M_NODE_0P model=sg13_lv_pmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
 C {lab_pin.sym} 580 1320 2 0 {name=lc0pmosg sig_type=std_logic lab=NODE_0}
 C {lab_pin.sym} 620 1290 0 0 {name=lc0pmosd sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1350 0 0 {name=lc0pmoss sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 1320 0 0 {name=lc0pmosb sig_type=std_logic lab=VDD}
 T {MOS cap to VDD: sets the node charge, so f follows I / (3 C V_DD)} 540 1370 0 0 0.2 0.2 {}
-C {nmos4.sym} 1000 1320 0 0 {name=M_NODE_1N model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.6u m=1 extra="ad=0.204p as=0.204p pd=1.88u ps=1.88u"}
+C {nmos4.sym} 1000 1320 0 0 {name=M_NODE_1N model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
 C {lab_pin.sym} 980 1320 2 0 {name=lc1nmosg sig_type=std_logic lab=NODE_1}
 C {lab_pin.sym} 1020 1290 0 0 {name=lc1nmosd sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1350 0 0 {name=lc1nmoss sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1320 0 0 {name=lc1nmosb sig_type=std_logic lab=VSS}
 T {MOS cap to VSS: sets the node charge, so f follows I / (3 C V_DD)} 940 1370 0 0 0.2 0.2 {}
-C {pmos4.sym} 1400 1320 0 0 {name=M_NODE_1P model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.6u m=1 extra="ad=0.204p as=0.204p pd=1.88u ps=1.88u"}
+C {pmos4.sym} 1400 1320 0 0 {name=M_NODE_1P model=sg13_lv_pmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
 C {lab_pin.sym} 1380 1320 2 0 {name=lc1pmosg sig_type=std_logic lab=NODE_1}
 C {lab_pin.sym} 1420 1290 0 0 {name=lc1pmosd sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 1350 0 0 {name=lc1pmoss sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 1320 0 0 {name=lc1pmosb sig_type=std_logic lab=VDD}
 T {MOS cap to VDD: sets the node charge, so f follows I / (3 C V_DD)} 1340 1370 0 0 0.2 0.2 {}
-C {nmos4.sym} 1800 1320 0 0 {name=M_NODE_2N model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.6u m=1 extra="ad=0.204p as=0.204p pd=1.88u ps=1.88u"}
+C {nmos4.sym} 1800 1320 0 0 {name=M_NODE_2N model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
 C {lab_pin.sym} 1780 1320 2 0 {name=lc2nmosg sig_type=std_logic lab=NODE_2}
 C {lab_pin.sym} 1820 1290 0 0 {name=lc2nmosd sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1350 0 0 {name=lc2nmoss sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1320 0 0 {name=lc2nmosb sig_type=std_logic lab=VSS}
 T {MOS cap to VSS: sets the node charge, so f follows I / (3 C V_DD)} 1740 1370 0 0 0.2 0.2 {}
-C {pmos4.sym} 2200 1320 0 0 {name=M_NODE_2P model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.6u m=1 extra="ad=0.204p as=0.204p pd=1.88u ps=1.88u"}
+C {pmos4.sym} 2200 1320 0 0 {name=M_NODE_2P model=sg13_lv_pmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
 C {lab_pin.sym} 2180 1320 2 0 {name=lc2pmosg sig_type=std_logic lab=NODE_2}
 C {lab_pin.sym} 2220 1290 0 0 {name=lc2pmosd sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 1350 0 0 {name=lc2pmoss sig_type=std_logic lab=VDD}
