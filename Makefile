@@ -70,8 +70,7 @@ sweep: build/xschem/sense_element.spice build/xschem/rppd_array.spice
 	python3 benches/element_sweep.py
 
 # run the shortest bench of each block at the crossing corners, outside CI
-# Each bench runs its corners one after another, since signoff gives a bench one
-# run folder. A failed run is reported and the next one starts.
+# A failed run is reported and the next one starts.
 CROSSING_CORNERS := ss_low_cold ss_low_hot ff_low_hot ff_high_cold ss_bcs ff_wcs
 CROSSING_BENCHES := loop startup ring_linearity
 
@@ -80,7 +79,7 @@ crossings: build
 	@for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
 	    echo "crossings: $$bench at $$corner"; \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
 	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log || tail -n 3 build/crossings/$$bench.$$corner.log; \
 	  done; \

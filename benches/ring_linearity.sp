@@ -27,7 +27,7 @@ set wr_vecnames
 save v(out)
 
 * run three channel currents at each supply end
-* Each record holds about 120 periods after the first microsecond of the ring,
+* Each record holds at least 120 periods after the first microsecond of the ring,
 * because the simulated period wanders by about 200 ppm from one cycle to the next.
 foreach supply 1.08 1.32
   alter vsupply dc=$supply
@@ -36,9 +36,9 @@ foreach supply 1.08 1.32
     destroy all
     let current = 0.51e-6 * $scale
     alter @ichannel[dc] = current
-    set record = 5.4e-6
+    set record = 6.6e-6
     if $scale > 1.5
-      set record = 4.0e-6
+      set record = 4.8e-6
     end
     tran 2n $record 0 2n
 

@@ -33,9 +33,16 @@ adone [d_done d_code11 d_code10 d_code9 d_code8 d_code7 d_code6
 + [%vd(DONE VSS) %vd(CODE11 VSS) %vd(CODE10 VSS) %vd(CODE9 VSS) %vd(CODE8 VSS)
 + %vd(CODE7 VSS) %vd(CODE6 VSS) %vd(CODE5 VSS) %vd(CODE4 VSS)
 + %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)]
-+ logic_output
++ host_output
 .model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + t_rise=50p t_fall=50p
+
+* Give DONE and CODE 1 ns edges
+* They load only the host's logic. With 50 ps edges, each PTAT count set
+* breakpoints for every toggled bit, and the whole-circuit run spent most of its
+* small steps there.
+.model host_output dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ t_rise=1n t_fall=1n
 
 * Buffer the outputs into the analog
 * ANALOG_EN and WINDOW get stronger buffers, since they fan out to the ring
