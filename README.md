@@ -12,11 +12,13 @@ threshold difference. One element is forced across an rppd array and gives a fla
 current I_REF, since the lv length of the element is chosen so that V_E has the
 temperature coefficient of rppd. The other is forced across an rhigh array and gives
 I_PTAT. Each current biases a ring oscillator, and the logic counts PTAT periods over
-1024 REF periods, so
+1024 REF periods, after a settle of 128 REF periods, so
 
     CODE = 1024 f_PTAT / f_REF
 
-V_E cancels from the ratio. A two-point trim at 25 and 85 °C maps CODE to temperature.
+V_E cancels from the ratio. f_REF is about 26 MHz at typical, and f_PTAT / f_REF is about
+1.37 at 50 °C, so the rings stay clear of 1:1 and 2:1 lock at every corner. A two-point
+trim at 25 and 85 °C maps CODE to temperature.
 
 ## Block diagram
 
@@ -26,12 +28,13 @@ V_E cancels from the ratio. A two-point trim at 25 and 85 °C maps CODE to tempe
                               │ VH_REF, VL_REF ───────────────►  enable: ANALOG_EN                dahrin_logic ─► DONE
  sense_element ─► opamp ─► converter_mirror ─► rhigh_array  ring_oscillator (PTAT) ─ CLK_PTAT ─►             ─► CODE[11:0]
                               │ VH_PTAT, VL_PTAT ─────────────►  enable: WINDOW
- bias_startup: enables, op-amp bias from I_REF, start-up kick   ◄── ANALOG_EN, WINDOW ── dahrin_logic ◄── EN
+ bias_startup: enables, one op-amp bias line a channel, start-up kicks   ◄── ANALOG_EN, WINDOW ── dahrin_logic ◄── EN
 ```
 
 The two elements stay biased in power-down, at a few nA each, because they cannot be
 woken within the wake-up time. EN wakes only the converter loops, the mirrors and the
-rings.
+rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it through
+10 ohm.
 
 ## Results
 
@@ -84,8 +87,11 @@ Build everything from source, run the tests, and sign off:
     make check
 
 `make check` ends with the pending list, `signoff/pending`, which names every row that is
-not met and every part that is not built yet, with its reason. `make sweep` runs the
-element length sweep, which is not part of CI.
+not met and every part that is not built yet, with its reason. Three targets are not part
+of CI: `make sweep` runs the element length sweep, `make crossings` runs the shortest
+bench of each block at the crossing corners of `crossings/crossings.toml` (results in
+`doc/crossings.md`), and `make lock-crossings` steps the lock bench through every simple
+ratio that each corner crosses.
 
 ## Ports
 
@@ -109,5 +115,6 @@ elements start on their own current, and the first conversion is valid once they
 | `syn/` | Yosys synthesis onto sg13g2_stdcell |
 | `benches/` | ngspice decks, one a row, and the measurement scripts |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table and the crossing runs |
+| `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | tests of the measurement scripts, and planted faults |

@@ -227,6 +227,60 @@ needs a high-impedance bias node with large gates on it, and it survives a step 
 stiff node. The benches keep the kit's models as they are. rshunt = 1e12 stays in the
 project's options, because the earlier runs that it made end still end with it.
 
+## Frequency plan
+
+**The rings ran at 32 MHz in the core instead of the 26 MHz of the ring runs.** The ring
+runs above used an ideal V_L diode at the channel current and wider NAND devices, and the
+first whole run at tt read f_REF = 32.0 MHz with 10.3 µA of analog current. The MOS node
+capacitors went from 0.6/0.6 to 0.7/0.7 µm, and one ring on its converter_mirror at tt
+then runs at 26.5 MHz on 0.51 µA. Its current changed little (4.6 to 4.5 µA with the
+master branch), because most of it is crowbar current through the slow ramps.
+
+**The frequency ratio sat 1.3 % above the band floor at slow and 0 °C.** With the PTAT
+channel at 1.37 times the reference current at 50 °C, the slope bench at slow read
+CODE 1068 at 0 °C, a ratio of 1.043, because the ring's nonlinearity compresses the
+frequency ratio below the current ratio. The rhigh units were shortened from 19.3 to
+18.6 µm, so the current ratio is 1.43 at 50 °C and the frequency ratio about 1.37.
+
+**The mismatch set shows the rings' gains apart by up to 17 %.** In the trial of the trim
+bench (two samples at tt and two at slow) the gain ratio k_PTAT / k_REF ran from 0.83
+to 1.02, against 0.999 without mismatch, and one slow sample put f_PTAT / f_REF at 0.958
+at 0 °C, below the 1.03 floor. The likely cause is the small local bias devices of the
+ring (0.5/0.5 µm diodes and 2/1 µm copies). The ratio-band rows stay pending.
+
+## Supply impedance and rshunt
+
+Every bench now feeds VDD through 10 ohm, and the macro carries four 40 µm MIM squares
+(about 10 pF). rshunt = 1e12 is in the project's options. The loop bench at every corner
+and both temperature ends gave the same phase margins with and without it within
+0.01 degree (slow, 0 °C, reference loop), against a margin of 26 degrees. The
+ring_linearity deck at tt and 27 °C gave periods within 5 to 62 ppm with and without it,
+which is the run's own scatter, and ratio changes within 0.012 %.
+
+**The start-up ramp at slow and 0 °C stopped with "timestep too small" at 6.3 µs** with
+rshunt at 1e12 and 1e11, and settled in 3.70 ms without a shunt. The ramp now runs with
+rshunt at 1e13, set in the deck, and settles in 3.66 ms.
+
+**The ring's local bias capacitors moved from MOS to MIM.** The 16/16 µm MOS capacitors
+put 256 µm² of thin-oxide gate on each high-impedance bias node, where the gate-current
+stop lives, and the slope run at slow stopped at 2 µs with them. With 36 µm MIM squares
+(about 2 pF each) the same run ended. A ring alone with either kind ran all six of its
+runs with the kit's models at identical frequencies, so the first cut's stall with a MIM
+on these nodes was not reproduced.
+
+## CPU time of the whole-circuit run
+
+The top bench at tt took 1815 to 1909 CPU s a run on the 32 MHz ring, for 38 µs of
+conversion. Its record holds 448,620 time points, 389 a REF period (the first cut: about
+250), with a median step of 43 ps. 41 % of the steps are under 20 ps, and 95 % of those
+lie within 0.2 ns of an edge of CLK_REF or CLK_PTAT, where the output buffers, the
+d_cosim bridges and the counter switch. The run takes about 5,100 points a µs with the
+REF ring alone and about 13,000 during the window, so a PTAT period costs about 210
+points against 170 for a REF period. The difference is the counter's CODE bits, which
+left the logic through 50 ps bridges on every PTAT edge. DONE and CODE load only the
+host's logic, so their bridges now have 1 ns edges. ANALOG_EN and WINDOW keep 50 ps,
+since they enter the analog blocks. The gain is expected to be about a tenth of the run.
+
 ## Supply shift at slow
 
 **The code moved by 6.0 °C from 1.08 to 1.32 V at slow and 27 °C**, against 0.88 °C
