@@ -11,7 +11,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 LOGIC_RTL := rtl/ripple_counter.sv rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
 LOGIC_DIR := build/logic
 
-.PHONY: all netlists logic synth build test sim check sweep crossings clean
+.PHONY: all netlists logic synth build test sim check sweep crossings lock-crossings clean
 
 all: build
 
@@ -83,6 +83,21 @@ crossings: build
 	      > build/crossings/$$bench.$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
 	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log || tail -n 3 build/crossings/$$bench.$$corner.log; \
 	  done; \
+	done
+
+# step the lock bench through every simple ratio that each corner crosses, outside CI
+# Each corner writes its own table. A failed corner is reported and the next one starts.
+LOCK_CORNERS := tt slow fast
+
+lock-crossings: build
+	@mkdir -p build/lock
+	@for corner in $(LOCK_CORNERS); do \
+	  echo "lock-crossings: $$corner"; \
+	  rm -f build/lock/crossings_$$corner.md; \
+	  LOCK_OPTIONS="--crossings $(CURDIR)/build/lock/crossings_$$corner.md" \
+	    signoff sim signoff/dahrin.toml lock --corner $$corner --out build/lock/$$corner \
+	    > build/lock/$$corner.log 2>&1 || echo "lock-crossings: $$corner failed"; \
+	  cat build/lock/crossings_$$corner.md 2>/dev/null || tail -n 3 build/lock/$$corner.log; \
 	done
 
 clean:

@@ -10,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 from fractions import Fraction
 
 import numpy
@@ -29,19 +30,20 @@ MAX_ORDER = 11
 TARGET_OFFSET = 100e-6
 OFFSET_TOLERANCE = 20e-6
 ESTIMATES = 4
+PHASES = 6
 
 # The rings start from an operating point with the core on and both rings held,
 # so only the rings' local bias settles after their enables rise.
 ENABLE_AT = 0.1e-6
 
-# A 2 ns step leaves the ring period 1% short and different in every cycle, and
-# the error changes with the other ring's edges on the same time grid. At 0.1 ns
-# the edge times scatter by about 1 ps with no drift, and two uncoupled copies
-# on one grid keep their ratio within about 1 ppm of a coupled run.
+# Hold the step to 0.1 ns, since at 2 ns the ring period came out 1% short and
+# scattered by 0.15% from cycle to cycle. At 0.1 ns the edges scatter by about
+# 1 ps, but a ring alone still ran 26 ppm faster than beside another running ring
+# on the same time grid, so the free rings run as two uncoupled copies in one deck.
 MAX_STEP = 0.1e-9
 
-SURVEY = {"settle": 1.5e-6, "window": 1.0e-6, "lead_in_ppm": 300.0}
-MEASURE = {"settle": 2.0e-6, "window": 2.0e-6, "lead_in_ppm": 100.0}
+SURVEY = {"settle": 1.5e-6, "window": 0.6e-6, "lead_in_ppm": 300.0}
+MEASURE = {"settle": 2.0e-6, "window": 1.0e-6, "lead_in_ppm": 100.0}
 
 
 def progress(message):
@@ -77,27 +79,63 @@ def offset(free, simple):
 
 
 def next_temperature(points, target, low=TEMPERATURE_COLD, high=TEMPERATURE_HOT):
-    """Secant through the two measured points whose ratios lie nearest the target."""
-    if len(points) < 2:
-        raise MeasureError("two free ratios are needed to interpolate")
-    nearest = sorted(points, key=lambda point: abs(point[1] - target))
-    first = nearest[0]
-    second = next((point for point in nearest[1:] if point[0] != first[0]), None)
-    if second is None or second[1] == first[1]:
+    """Secant through the two measured points whose ratios lie nearest the target,
+    or a parabola through the three nearest once three are measured."""
+    nearest = []
+    for point in sorted(points, key=lambda point: abs(point[1] - target)):
+        if all(point[0] != taken[0] for taken in nearest):
+            nearest.append(point)
+    if len(nearest) < 2:
+        raise MeasureError("two free ratios at different temperatures are needed to interpolate")
+    if nearest[0][1] == nearest[1][1]:
         raise MeasureError("the free ratio does not change with temperature")
-    slope = (second[1] - first[1]) / (second[0] - first[0])
-    estimate = first[0] + (target - first[1]) / slope
+    slope = (nearest[1][1] - nearest[0][1]) / (nearest[1][0] - nearest[0][0])
+    estimate = nearest[0][0] + (target - nearest[0][1]) / slope
+
+    # take the parabola's root nearest the secant's
+    if len(nearest) >= 3:
+        temperatures, ratios = zip(*nearest[:3])
+        coefficients = numpy.polyfit(temperatures, ratios, 2) - numpy.array([0.0, 0.0, target])
+        roots = [root.real for root in numpy.roots(coefficients) if abs(root.imag) < 1e-9]
+        if roots:
+            estimate = min(roots, key=lambda root: abs(root - estimate))
     return min(high, max(low, estimate))
 
 
-def pull_figures(free, coupled, simple):
-    """Offset of the free ratio from p/q, and how far coupling moves it toward p/q."""
+def pull_toward(free, coupled, simple):
+    """How far coupling moves the ratio toward p/q, in ppm of p/q."""
     simple = float(simple)
     if free == simple:
         raise MeasureError("the free ratio sits on the simple ratio, so no pull can be read")
-    offset_ppm = 1e6 * (free - simple) / simple
-    pull_ppm = 1e6 * (free - coupled) / simple * math.copysign(1.0, free - simple)
-    return {"offset_ppm": offset_ppm, "pull_ppm": pull_ppm, "pull_percent": 100.0 * pull_ppm / abs(offset_ppm)}
+    return 1e6 * (free - coupled) / simple * math.copysign(1.0, free - simple)
+
+
+def pull_figures(free, coupled, simple):
+    """Offset from p/q, and the pull toward it over one turn of the rings' relative phase.
+
+    The coupled runs start the PTAT ring at evenly spaced phases. Over a run the
+    phase hardly moves, so each run sees the pull at its own phase, and the pull
+    over the turn is their trigonometric interpolation. The pair locks once the
+    largest pull reaches the offset, and the free ratios that lock span the range
+    of the pull.
+    """
+    count = len(coupled)
+    if count < 3:
+        raise MeasureError(f"{count} coupled runs, at least 3 phases are needed")
+    pulls = numpy.array([pull_toward(free, ratio, simple) for ratio in coupled])
+    spectrum = numpy.fft.rfft(pulls) / count
+    weights = numpy.full(len(spectrum), 2.0)
+    weights[0] = 1.0
+    if count % 2 == 0:
+        weights[-1] = 1.0
+    turn = numpy.linspace(0.0, 1.0, 64 * count, endpoint=False)
+    harmonics = numpy.exp(2j * math.pi * numpy.outer(turn, numpy.arange(len(spectrum))))
+    curve = numpy.real(harmonics @ (weights * spectrum))
+    peak = max(curve.max(), pulls.max())
+    trough = min(curve.min(), pulls.min())
+    offset_ppm = 1e6 * (free - float(simple)) / float(simple)
+    return {"offset_ppm": offset_ppm, "pull_mean_ppm": float(spectrum[0].real), "lock_range_ppm": peak - trough,
+            "pull_ppm": peak, "pull_percent": 100.0 * peak / abs(offset_ppm)}
 
 
 # Frequency measurement
@@ -174,10 +212,11 @@ def free_analog(text):
     return "\n".join(lines[header:end + 1]) + "\n"
 
 
-def copy_lines(prefix, ref_on, ptat_on):
+def copy_lines(prefix, ref_on, ptat_on, ptat_delay=0.0):
     """One copy of the analog with its supply, enables and counter loads."""
-    def enable(name, on):
-        source = f"pwl(0 0 {ENABLE_AT:.4g} 0 {ENABLE_AT + 1e-9:.4g} {{vdd}})" if on else "0"
+    def enable(name, on, delay=0.0):
+        start = ENABLE_AT + delay
+        source = f"pwl(0 0 {start:.6g} 0 {start + 1e-9:.6g} {{vdd}})" if on else "0"
         return [
             f"v{prefix}{name} {prefix}{name}_source 0 {source}",
             f"r{prefix}{name} {prefix}{name}_source {prefix}{name}_in 1k",
@@ -192,7 +231,7 @@ def copy_lines(prefix, ref_on, ptat_on):
         f"r{prefix}core {prefix}core_source {prefix}core_in 1k",
         f"x{prefix}core_buffer {prefix}analog_en {prefix}core_in {prefix}vdd 0 sg13g2_buf_1",
         *enable("ref_enable", ref_on),
-        *enable("window", ptat_on),
+        *enable("window", ptat_on, ptat_delay),
         f"x{prefix}analog {prefix}vdd 0 {prefix}analog_en {prefix}window {prefix}clk_ref {prefix}clk_ptat "
         f"{prefix}ref_enable {FREE_ANALOG}",
         f"x{prefix}load_ref {prefix}clk_ref_load {prefix}clk_ref {prefix}vdd 0 sg13g2_buf_1",
@@ -201,22 +240,22 @@ def copy_lines(prefix, ref_on, ptat_on):
     ]
 
 
-def deck_text(name, mode, temperature, timing, header, netlist):
+def deck_text(name, mode, temperature, timing, header, netlist, ptat_delay=0.0):
     """A free deck runs each ring alone in its own copy; a coupled deck runs both in one."""
     if mode == "free":
         copies = copy_lines("ref_", True, False) + copy_lines("ptat_", False, True)
         vectors = ["v(ref_clk_ref)", "v(ptat_clk_ptat)"]
     elif mode == "coupled":
-        copies = copy_lines("both_", True, True)
+        copies = copy_lines("both_", True, True, ptat_delay)
         vectors = ["v(both_clk_ref)", "v(both_clk_ptat)"]
     else:
         raise ValueError(mode)
-    stop = ENABLE_AT + timing["settle"] + timing["window"] + 20e-9
+    stop = ENABLE_AT + timing["settle"] + timing["window"] + ptat_delay + 20e-9
     lines = [
-        f"Lock bench, {mode} rings at {temperature:.4f} C",
+        f"Lock bench, {mode} rings at {temperature:.4f} C, PTAT enable {ptat_delay * 1e9:.3f} ns late",
         f".include {header}",
         f".include {netlist}",
-        f".include {os.path.join(ROOT, 'spice', 'current_core.spice')}",
+        ".include current_core.spice",
         f".include {FREE_ANALOG}.spice",
         ".option rshunt=1e12 method=gear reltol=1e-4",
         "",
@@ -246,11 +285,14 @@ class Bench:
         self.netlist = netlist
         self.threshold = 0.5 * vdd
         self.jobs = jobs
+        self.slots = threading.BoundedSemaphore(jobs)
         self.numbers = itertools.count(1)
         self.count = 0
         self.survey_points = []
 
     def prepare(self):
+        """Copy the SPICE levels above the cells into the run folder, as signoff copies the cells."""
+        shutil.copy(os.path.join(ROOT, "spice", "current_core.spice"), self.folder)
         with open(os.path.join(ROOT, "spice", "dahrin_analog.spice")) as handle:
             text = free_analog(handle.read())
         with open(os.path.join(self.folder, f"{FREE_ANALOG}.spice"), "w") as handle:
@@ -258,16 +300,16 @@ class Bench:
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
         shutil.copy(kit, os.path.join(self.folder, ".spiceinit"))
 
-    def simulate(self, mode, temperature, timing):
-        """Ratio f_PTAT / f_REF of one run, with the deck's name for the log."""
+    def simulate(self, mode, temperature, timing, ptat_delay=0.0):
+        """f_PTAT / f_REF of one run, and f_PTAT."""
         number = next(self.numbers)
         self.count = max(self.count, number)
         name = f"lock_{number:02d}_{mode}"
-        text, vectors = deck_text(name, mode, temperature, timing, self.header, self.netlist)
+        text, vectors = deck_text(name, mode, temperature, timing, self.header, self.netlist, ptat_delay)
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
             handle.write(text)
         settings = dict(os.environ, PDK="ihp-sg13g2")
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as log:
+        with self.slots, open(os.path.join(self.folder, f"{name}.log"), "w") as log:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=settings,
                                     stdout=log, stderr=subprocess.STDOUT)
         check_log(os.path.join(self.folder, f"{name}.log"), result.returncode)
@@ -275,17 +317,18 @@ class Bench:
                                                self.threshold, timing)
         progress(f"{name} at {temperature:.4f} C, f_REF {reference * 1e-6:.6f} MHz, "
                  f"f_PTAT {ptat * 1e-6:.6f} MHz, ratio {ratio:.8f}")
-        return ratio
+        return ratio, ptat
 
     def in_parallel(self, calls):
-        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+        """Run calls on threads; the slots hold ngspice to self.jobs processes in all."""
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
             futures = [pool.submit(call) for call in calls]
             return [future.result() for future in futures]
 
     def survey(self):
         progress(f"survey of the free ratio at {TEMPERATURE_COLD:g} and {TEMPERATURE_HOT:g} C")
-        cold, hot = self.in_parallel([lambda: self.simulate("free", TEMPERATURE_COLD, SURVEY),
-                                      lambda: self.simulate("free", TEMPERATURE_HOT, SURVEY)])
+        (cold, _), (hot, _) = self.in_parallel([lambda: self.simulate("free", TEMPERATURE_COLD, SURVEY),
+                                                lambda: self.simulate("free", TEMPERATURE_HOT, SURVEY)])
         self.survey_points = [(TEMPERATURE_COLD, cold), (TEMPERATURE_HOT, hot)]
         return cold, hot
 
@@ -294,19 +337,27 @@ class Bench:
         target = float(simple) * (1.0 + TARGET_OFFSET)
         points = list(self.survey_points)
         temperature = next_temperature(points, target)
+        label = f"{simple.numerator}:{simple.denominator}"
         for attempt in range(ESTIMATES):
-            progress(f"{simple.numerator}:{simple.denominator}, estimate {attempt + 1} of {ESTIMATES} at {temperature:.4f} C")
-            free = self.simulate("free", temperature, MEASURE)
+            progress(f"{label}, estimate {attempt + 1} of {ESTIMATES} at {temperature:.4f} C")
+            free, ptat = self.simulate("free", temperature, MEASURE)
             points.append((temperature, free))
             if abs(offset(free, simple) - TARGET_OFFSET) <= OFFSET_TOLERANCE:
                 break
             temperature = next_temperature(points, target)
         else:
-            raise MeasureError(f"{simple.numerator}:{simple.denominator}: the free ratio missed "
-                               f"{TARGET_OFFSET * 1e6:.0f} +/- {OFFSET_TOLERANCE * 1e6:.0f} ppm after {ESTIMATES} runs, "
-                               f"last {offset(free, simple) * 1e6:.1f} ppm at {temperature:.4f} C")
-        coupled = self.simulate("coupled", temperature, MEASURE)
-        figures = {"t_star_c": temperature, "free_ratio": free, "coupled_ratio": coupled}
+            raise MeasureError(f"{label}: the free ratio missed {TARGET_OFFSET * 1e6:.0f} "
+                               f"+/- {OFFSET_TOLERANCE * 1e6:.0f} ppm after {ESTIMATES} runs, last "
+                               f"{offset(free, simple) * 1e6:.1f} ppm at {points[-1][0]:.4f} C")
+
+        # step the PTAT start through one turn of the relative phase q f_PTAT t
+        delays = [index / (PHASES * simple.denominator * ptat) for index in range(PHASES)]
+        runs = self.in_parallel([lambda delay=delay: self.simulate("coupled", temperature, MEASURE, delay)
+                                 for delay in delays])
+        coupled = [ratio for ratio, _ in runs]
+        for delay, ratio in zip(delays, coupled):
+            progress(f"{label}, PTAT start {delay * 1e9:.3f} ns late, pull {pull_toward(free, ratio, simple):.2f} ppm")
+        figures = {"t_star_c": temperature, "free_ratio": free}
         figures.update(pull_figures(free, coupled, simple))
         return figures
 
@@ -323,15 +374,17 @@ def check_log(path, returncode):
 # Crossings table
 
 def crossings_table(corner, rows):
-    lines = ["| Corner | Ratio | T* (°C) | Offset (ppm) | Pull (ppm) | Pull (%) |",
-             "|---|---|---|---|---|---|"]
+    lines = ["| Corner | Ratio | T* (°C) | Offset (ppm) | Pull (ppm) | Pull (%) "
+             "| Mean pull (ppm) | Lock range (ppm) |",
+             "|---|---|---|---|---|---|---|---|"]
     for simple, result in rows:
         label = f"{simple.numerator}:{simple.denominator}"
         if isinstance(result, Exception):
-            lines.append(f"| {corner} | {label} | failed: {result} | | | |")
+            lines.append(f"| {corner} | {label} | failed: {result} | | | | | |")
         else:
             lines.append(f"| {corner} | {label} | {result['t_star_c']:.3f} | {result['offset_ppm']:.1f} "
-                         f"| {result['pull_ppm']:.2f} | {result['pull_percent']:.1f} |")
+                         f"| {result['pull_ppm']:.2f} | {result['pull_percent']:.1f} "
+                         f"| {result['pull_mean_ppm']:.2f} | {result['lock_range_ppm']:.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -349,8 +402,8 @@ def step_crossings(bench, crossed, path, corner):
     progress(f"table of {len(rows)} crossings written to {path}")
     failed = [simple for simple, result in rows if isinstance(result, Exception)]
     figures = {"crossed": len(crossed)}
-    if rows and not failed:
-        figures["worst_pull_percent"] = max(result["pull_percent"] for _, result in rows)
+    if not failed:
+        figures["pull_percent"] = max([result["pull_percent"] for _, result in rows], default=0.0)
     return figures, failed
 
 
@@ -372,6 +425,7 @@ def main(arguments=None):
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice processes at a time")
     options = parser.parse_args(arguments)
 
+    bench = None
     try:
         corner = environment("SIGNOFF_CORNER")
         bench = Bench(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
@@ -409,7 +463,7 @@ def main(arguments=None):
         return 1
     finally:
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        progress(f"{bench.count if 'bench' in locals() else 0} ngspice runs, "
+        progress(f"{bench.count if bench else 0} ngspice runs, "
                  f"{used.ru_utime + used.ru_stime:.0f} CPU seconds")
 
     for name, value in figures.items():

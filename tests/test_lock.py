@@ -101,9 +101,27 @@ def test_interpolation_on_a_falling_line():
 
 
 def test_secant_takes_the_two_nearest_points():
-    # the point at 100 C is off the line, and lies farther from the target
-    points = [(0.0, line(0)), (100.0, 1.9), (50.0, line(50))]
+    points = [(0.0, line(0)), (50.0, line(50))]
     assert lock.next_temperature(points, 1.3) == pytest.approx(100.0 / 3.0)
+    points.append((50.0, line(50)))
+    assert lock.next_temperature(points, 1.3) == pytest.approx(100.0 / 3.0)
+
+
+def bow(temperature):
+    return 1.1 + 0.002 * temperature + 1e-5 * temperature ** 2
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_parabola_through_the_three_nearest(order):
+    # the point at 100 C is off the curve, and lies farthest from the target
+    points = [(0.0, bow(0)), (100.0, 1.9), (40.0, bow(40)), (70.0, bow(70))]
+    points = [points[index] for index in order]
+    assert lock.next_temperature(points, bow(60)) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_parabola_on_a_line():
+    points = [(0.0, line(0)), (100.0, line(100)), (60.0, line(60))]
+    assert lock.next_temperature(points, line(45)) == pytest.approx(45.0, abs=1e-6)
 
 
 def test_estimate_stays_inside_the_range():
@@ -128,14 +146,15 @@ def near(ppm):
 
 
 def test_pull_with_free_ratio_above():
-    figures = lock.pull_figures(near(100), near(80), SIMPLE)
+    figures = lock.pull_figures(near(100), [near(80)] * 3, SIMPLE)
     assert figures["offset_ppm"] == pytest.approx(100.0, rel=1e-6)
     assert figures["pull_ppm"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["lock_range_ppm"] == pytest.approx(0.0, abs=1e-6)
     assert figures["pull_percent"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_pull_with_free_ratio_below():
-    figures = lock.pull_figures(near(-100), near(-80), SIMPLE)
+    figures = lock.pull_figures(near(-100), [near(-80)] * 3, SIMPLE)
     assert figures["offset_ppm"] == pytest.approx(-100.0, rel=1e-6)
     assert figures["pull_ppm"] == pytest.approx(20.0, rel=1e-6)
     assert figures["pull_percent"] == pytest.approx(20.0, rel=1e-6)
@@ -143,18 +162,60 @@ def test_pull_with_free_ratio_below():
 
 @pytest.mark.parametrize("side", [1, -1])
 def test_push_away_is_negative(side):
-    figures = lock.pull_figures(near(side * 100), near(side * 110), SIMPLE)
-    assert figures["pull_ppm"] == pytest.approx(-10.0, rel=1e-6)
+    assert lock.pull_toward(near(side * 100), near(side * 110), SIMPLE) == pytest.approx(-10.0, rel=1e-6)
+    figures = lock.pull_figures(near(side * 100), [near(side * 110)] * 3, SIMPLE)
     assert figures["pull_percent"] == pytest.approx(-10.0, rel=1e-6)
 
 
 def test_locked_pair_pulls_all_the_way():
-    assert lock.pull_figures(near(120), float(SIMPLE), SIMPLE)["pull_percent"] == pytest.approx(100.0, rel=1e-6)
+    figures = lock.pull_figures(near(120), [float(SIMPLE)] * 3, SIMPLE)
+    assert figures["pull_percent"] == pytest.approx(100.0, rel=1e-6)
+
+
+def phase_samples(mean, swing, start, count, harmonic=1):
+    pulls = [mean + swing * math.sin(start + 2 * math.pi * harmonic * index / count) for index in range(count)]
+    return [near(100 - pull) for pull in pulls]
+
+
+@pytest.mark.parametrize("count", [3, 4, 6])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_peak_pull_over_the_phase_turn(count, reverse):
+    coupled = phase_samples(5.0, 30.0, 0.7, count)
+    if reverse:
+        coupled.reverse()
+    figures = lock.pull_figures(near(100), coupled, SIMPLE)
+    assert figures["pull_mean_ppm"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["lock_range_ppm"] == pytest.approx(60.0, abs=0.1)
+    assert figures["pull_ppm"] == pytest.approx(35.0, abs=0.05)
+    assert figures["pull_percent"] == pytest.approx(35.0, abs=0.05)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_second_harmonic_of_the_phase(reverse):
+    # edges of both polarities pull twice a turn
+    coupled = phase_samples(-4.0, 40.0, 1.9, 6, harmonic=2)
+    if reverse:
+        coupled.reverse()
+    figures = lock.pull_figures(near(100), coupled, SIMPLE)
+    assert figures["pull_ppm"] == pytest.approx(36.0, abs=0.05)
+    assert figures["lock_range_ppm"] == pytest.approx(80.0, abs=0.1)
+
+
+def test_peak_is_at_least_every_sample():
+    coupled = [near(100 - pull) for pull in (9.0, 83.2, 28.5, 12.0, 88.2, -19.6)]
+    figures = lock.pull_figures(near(100), coupled, SIMPLE)
+    assert figures["pull_ppm"] >= 88.2
+    assert figures["lock_range_ppm"] >= 88.2 + 19.6
+
+
+def test_too_few_phases_fail():
+    with pytest.raises(MeasureError):
+        lock.pull_figures(near(100), [near(80), near(90)], SIMPLE)
 
 
 def test_free_ratio_on_the_simple_ratio_fails():
     with pytest.raises(MeasureError):
-        lock.pull_figures(float(SIMPLE), near(1), SIMPLE)
+        lock.pull_figures(float(SIMPLE), [near(1)] * 3, SIMPLE)
 
 
 # frequency measurement
@@ -269,6 +330,13 @@ def test_missing_analog_top_fails():
 
 # decks and table
 
+def test_coupled_deck_delays_only_the_ptat_enable():
+    text, vectors = lock.deck_text("run", "coupled", 37.5, lock.MEASURE, "header.spice", "cells.spice", 2.5e-9)
+    assert vectors == ["v(both_clk_ref)", "v(both_clk_ptat)"]
+    assert "vboth_window both_window_source 0 pwl(0 0 1.025e-07 0 1.035e-07 {vdd})" in text
+    assert "vboth_ref_enable both_ref_enable_source 0 pwl(0 0 1e-07 0 1.01e-07 {vdd})" in text
+
+
 def test_free_deck_holds_the_other_ring():
     text, vectors = lock.deck_text("run", "free", 37.5, lock.MEASURE, "header.spice", "cells.spice")
     assert vectors == ["v(ref_clk_ref)", "v(ptat_clk_ptat)"]
@@ -279,10 +347,11 @@ def test_free_deck_holds_the_other_ring():
 
 
 def test_table_lists_failures():
-    rows = [(Fraction(4, 3), {"t_star_c": 41.25, "offset_ppm": 101.0, "pull_ppm": 3.0, "pull_percent": 2.97}),
+    rows = [(Fraction(4, 3), {"t_star_c": 41.25, "offset_ppm": 101.0, "pull_ppm": 3.0, "pull_percent": 2.97,
+                              "pull_mean_ppm": 1.0, "lock_range_ppm": 4.0}),
             (Fraction(3, 2), MeasureError("missed"))]
     table = lock.crossings_table("slow", rows).splitlines()
-    assert table[2] == "| slow | 4:3 | 41.250 | 101.0 | 3.00 | 3.0 |"
+    assert table[2] == "| slow | 4:3 | 41.250 | 101.0 | 3.00 | 3.0 | 1.00 | 4.00 |"
     assert table[3].startswith("| slow | 3:2 | failed: missed")
 
 
@@ -290,3 +359,43 @@ def test_run_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert lock.main([]) == 1
+
+
+class SteppedBench:
+    def lock(self, simple):
+        if simple == Fraction(3, 2):
+            raise MeasureError("missed the offset")
+        return {"t_star_c": 50.0, "offset_ppm": 99.0, "pull_ppm": 5.0, "pull_percent": 5.05,
+                "pull_mean_ppm": 2.0, "lock_range_ppm": 6.0}
+
+    def in_parallel(self, calls):
+        return [call() for call in calls]
+
+
+def test_stepping_records_every_crossing_and_its_failures(tmp_path):
+    path = tmp_path / "crossings.md"
+    figures, failed = lock.step_crossings(SteppedBench(), [Fraction(3, 2), Fraction(4, 3)], str(path), "fast")
+    lines = path.read_text().splitlines()
+    assert lines[2].startswith("| fast | 3:2 | failed: missed the offset")
+    assert lines[3].startswith("| fast | 4:3 | 50.000 | 99.0 | 5.00 | 5.0 |")
+    assert failed == [Fraction(3, 2)]
+    assert figures == {"crossed": 2}
+
+
+def test_stepping_reports_the_worst_pull(tmp_path):
+    class Worse(SteppedBench):
+        def lock(self, simple):
+            figures = dict(super().lock(Fraction(4, 3)))
+            figures["pull_percent"] = 17.0 if simple == Fraction(5, 4) else 3.0
+            return figures
+
+    figures, failed = lock.step_crossings(Worse(), [Fraction(4, 3), Fraction(5, 4), Fraction(6, 5)],
+                                          str(tmp_path / "crossings.md"), "tt")
+    assert not failed
+    assert figures == {"crossed": 3, "pull_percent": 17.0}
+
+
+def test_stepping_with_nothing_crossed(tmp_path):
+    figures, failed = lock.step_crossings(SteppedBench(), [], str(tmp_path / "crossings.md"), "tt")
+    assert not failed
+    assert figures == {"crossed": 0, "pull_percent": 0.0}

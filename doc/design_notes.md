@@ -213,6 +213,16 @@ Neither part was removed at 26 MHz within the supply-current budget. The ring ro
 the project's own configuration (b under 1 % of the period, ratio change under 0.05 %)
 stay unmet and pending with the figures of the ring_linearity bench.
 
+**The whole circuit moves 11 to 13 °C over the supply at tt and fast.** In the first whole
+CI run with the new ring, the supply bench read 11.2 °C at tt and 13.0 °C at fast, and the
+slow run stopped with "timestep too small" at 7.4 µs. At tt f_PTAT / f_REF is 1.2171 at
+1.08 V and 1.2408 at 1.32 V, settled to 0.0003 from 4.5 µs on, so the shift is not a
+settling tail. The ring alone (ring_linearity) predicts about 0.6 % at this ratio, a
+third of what the whole circuit shows, so the bias path from the converter mirror to the
+ring's local copies adds to it. The first cut read 0.51 °C at tt because its rings ran
+within 5 % of 1:1 there. The new frequency plan keeps them 1.2 to 1.6 apart, and the
+error grows with that distance. This row stays pending.
+
 ## Gate current stops the simulator
 
 The "timestep too small" stops that ended the first cut's slow wakeup and supply runs were
