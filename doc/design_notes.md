@@ -163,6 +163,17 @@ copy, which runs the PTAT ring and counter at up to 1.77 f_REF and adds about 2 
 typical, where the power bench reads 17.8 µA of the 20 µA limit. The choice
 waits for the model's inaccuracy figure, which weighs quantisation against power.
 
+**The rings are pulled toward 4:3 at tt.** With f_PTAT / f_REF from 1.17 to 1.40 over
+0 to 100 °C at tt, the lowest-order simple ratio crossed is 4:3, at 73.8 °C. With the
+free ratio 82 ppm above it, the coupled ratio moved 71 ppm toward it at the worst of six
+start phases (9, 71, 19, 14, 62 and -3 ppm), 87 % of the offset against the 20 % of the
+project's row, so a lock range near 100 ppm is likely. The pull repeats twice per turn of
+3 theta_PTAT - 4 theta_REF, and a fixed 29 to 42 ppm appears at every phase, part of it
+probably the second ring's current through the 10 ohm source. The lock bench measures at
+a 0.1 ns maximum step, because at 2 ns a ring's frequency read 1.1 % low. The row stays
+pending. The local bias MIM capacitors and a separate supply path for each ring are the
+next things to try.
+
 ## Ring linearity
 
 The supply shift at slow comes from the ring, whose period fits T = a / I + b with b
@@ -290,17 +301,6 @@ points against 170 for a REF period. The difference is the counter's CODE bits, 
 left the logic through 50 ps bridges on every PTAT edge. DONE and CODE load only the
 host's logic, so their bridges now have 1 ns edges. ANALOG_EN and WINDOW keep 50 ps,
 since they enter the analog blocks. The gain is expected to be about a tenth of the run.
-
-**The rings are pulled toward 4:3 at tt.** With f_PTAT / f_REF from 1.17 to 1.40 over
-0 to 100 °C at tt, the lowest-order simple ratio crossed is 4:3, at 73.8 °C. With the
-free ratio 82 ppm above it, the coupled ratio moved 71 ppm toward it at the worst of six
-start phases (9, 71, 19, 14, 62 and -3 ppm), 87 % of the offset against the 20 % of the
-project's row, so a lock range near 100 ppm is likely. The pull repeats twice per turn of
-3 theta_PTAT - 4 theta_REF, and a fixed 29 to 42 ppm appears at every phase, part of it
-probably the second ring's current through the 10 ohm source. The lock bench measures at
-a 0.1 ns maximum step, because at 2 ns a ring's frequency read 1.1 % low. The row stays
-pending. The local bias MIM capacitors and a separate supply path for each ring are the
-next things to try.
 
 ## Supply shift at slow
 
