@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from ringmeter import MeasureError, column, crossings, load_wrdata
+from ringmeter import MeasureError, column, crossings, load_wrdata, report
 
 UNIT_CURRENT = 0.51e-6
 SUPPLIES = ("1.08", "1.32")
@@ -134,12 +134,7 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"ring_linearity: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        if not math.isfinite(value):
-            print(f"ring_linearity: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("ring_linearity", result)
 
 
 if __name__ == "__main__":

@@ -197,6 +197,17 @@ def top(folder):
     }
 
 
+def report(tool, figures):
+    """Print the figures as name = value, or none of them if one is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{tool}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Ring clock figures from ngspice wrdata files")
     parser.add_argument("bench", choices=["wakeup", "slope", "supply", "top"])
@@ -216,12 +227,7 @@ def main(arguments=None):
     except MeasureError as error:
         print(f"ringmeter: {options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"ringmeter: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("ringmeter", figures)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Mismatch set of currents and rings"""
 
-import math
 import os
 import re
 import resource
@@ -433,15 +432,9 @@ def main():
     except (MeasureError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"trim: {name} is not finite", file=sys.stderr)
-            return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_time_s = {cpu.ru_utime + cpu.ru_stime:.4g}")
-    return 0
+    results["cpu_time_s"] = cpu.ru_utime + cpu.ru_stime
+    return ringmeter.report("trim", results)
 
 
 if __name__ == "__main__":

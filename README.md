@@ -38,36 +38,42 @@ rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it
 
 ## Results
 
-Every figure below comes from the whole CI run (`make check` on a clean clone) of the
-commit that added this table. All are schematic figures, since no layout is drawn yet.
-Corners are those of the specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs)
-and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. Rows marked
-unmet or not built stand on the pending list (`signoff/pending`) with their reasons.
+Every figure below is from the schematic, since no layout is drawn yet. Unless a row
+says otherwise, it comes from the whole CI run (`make check` on a clean clone) of commit
+a1e2e44. The commits after it drew four schematics with wires (their netlists are
+byte-identical), added the lock bench, and changed only documents and the pending list.
+The lock figures come from `signoff sim` of the lock bench at each corner. Corners are
+those of the specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs)
+and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. Rows that are
+unmet stand on the pending list (`signoff/pending`) with their reasons.
 
-| Row | Limit | Result | Where | State |
+| Row | Limit | Result | Margin | State |
 |---|---|---|---|---|
-| function_typical | at most 2 LSB | 0.31 LSB (CODE 975 against 974.69) | tt, 27 °C | met |
-| function | at most 2 LSB | 0.009 to 0.72 LSB | every corner, 0 and 100 °C | met |
-| conversion_time | at most 60 µs | 36.4 to 50.8 µs (worst at slow, 0 °C) | every corner, 0 and 100 °C | met |
-| code_slope | at least 1 LSB/°C | 1.91 (slow), 2.26 (tt), 2.55 (fast) | every corner | met |
-| supply_shift | at most 1 °C | 0.51 °C (tt), 0.005 °C (fast); the slow run stops with "timestep too small" (6.0 °C there in an earlier CI run, with the rings at 40 MHz) | every corner, 27 °C | unmet |
-| wakeup | at most 20 µs | 1.48 to 2.93 µs; the run at slow, 0 °C stops with "timestep too small" | every corner, 0 and 100 °C | unmet |
-| supply_current | at most 20 µA | 17.77 µA (8.06 analog, 9.71 logic) | tt, 27 °C | met |
-| energy (stretch) | at most 1 nJ | 0.849 nJ | tt, 27 °C | met |
-| powerdown_current | at most 1 µA | 0.316 µA after EN falls (0.315 after a finished conversion, 0.316 after an abort) | fast, 100 °C | met |
-| logic_leakage (reported) | none | 0.0215 µA (fast Liberty at 1.32 V and −40 °C, the one the kit gives) | fast Liberty | reported |
-| loop_ref_phase_margin | at least 45° | 70.2 to 73.2° | every corner, 0 and 100 °C | met |
-| loop_ptat_phase_margin | at least 45° | 75.0 to 77.0° | every corner, 0 and 100 °C | met |
-| startup_elements | at most 50 ms | 0.009 to 3.70 ms (worst at slow, 0 °C) | every corner, 0 and 100 °C | met |
-| startup_currents | at most 50 ms | 0.009 to 3.70 ms (worst at slow, 0 °C) | every corner, 0 and 100 °C | met |
+| function_typical | at most 2 LSB | 0.58 LSB (CODE 1259 against 1258.42), tt, 27 °C | 1.42 LSB | met |
+| function | at most 2 LSB | 0.027 to 0.37 LSB, every corner at 0 and 100 °C | 1.63 LSB | met |
+| conversion_time | at most 60 µs | 45.3 to 52.3 µs (worst at fast, 100 °C) | 7.7 µs | met |
+| code_slope | at least 1 LSB/°C | 1.80 (slow), 2.28 (tt), 2.82 (fast) | 0.80 LSB/°C | met |
+| supply_shift | at most 1 °C | 11.2 °C (tt), 13.0 °C (fast); the slow run stops with "timestep too small" | | unmet |
+| wakeup | at most 20 µs | 2.80 to 6.79 µs; the run at slow, 0 °C stops with "timestep too small" | 13.2 µs | unmet |
+| supply_current | at most 20 µA | 19.13 µA (10.10 analog, 9.03 logic), tt, 27 °C | 0.87 µA | met |
+| energy (stretch) | at most 1 nJ | 1.046 nJ, tt, 27 °C | | missed, gates nothing |
+| powerdown_current | at most 1 µA | see the pending list and the CI log | | |
+| loop_ref_phase_margin | at least 45° | 71.3 to 74.0° | 26.3° | met |
+| loop_ptat_phase_margin | at least 45° | 74.8 to 78.2° | 29.8° | met |
+| startup_elements | at most 50 ms | 0.009 to 3.66 ms (worst at slow, 0 °C) | 46.3 ms | met |
+| startup_currents | at most 50 ms | 0.009 to 3.66 ms (worst at slow, 0 °C) | 46.3 ms | met |
+| ring_b_share (own) | within ±1 % | 19.2 to 32.8 % | | unmet |
+| ring_ratio_change (own) | within ±0.05 % | 0.83 to 4.59 % | | unmet |
+| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.839 to 2.070; 8 slow, 3 tt and 2 fast samples outside | | unmet |
+| lock_pull (own) | at most 20 % | 87.3 % (tt, 4:3), 12.4 % (slow, 6:5), 32.8 % (fast, 3:2) | | unmet |
 | inaccuracy, model_agreement | 2.5 °C, 2 LSB | not built (trim, model) | | pending |
 | logic rows | | not built (logic bench, reset test, flow) | | pending |
 
-One conversion at tt and 27 °C runs at f_REF = 32.92 MHz and f_PTAT = 31.33 MHz and
-takes 39.8 µs from EN to DONE. The top bench took 1096 to 1289 CPU seconds a point.
-CODE rises from 918 at 0 °C to 1145 at 100 °C at tt. The planted fault, the op-amp's
-Miller capacitor drawn at a tenth of its side, is caught by the reference loop's
-phase margin row.
+One conversion at tt and 27 °C runs at f_REF = 26.52 MHz and f_PTAT = 32.59 MHz and takes
+45.5 µs from EN to DONE. CODE rises from 1202 at 0 °C to 1430 at 100 °C at tt. The
+whole-circuit runs took 1871 to 2453 CPU seconds each, and the mismatch runs 44 to 69
+CPU seconds each. The planted fault, the op-amp's Miller capacitor drawn at a tenth of
+its side, is caught by the reference loop's phase margin row.
 
 ## Commands
 
