@@ -169,8 +169,9 @@ Review of the first cut
      - The ring was redesigned with MOS node capacitors and gates at twice the channel
        current, which halves its ratio change over the supply at slow. Eleven attempts
        are recorded in the design notes. b is still a fifth of the period.
-     - ``supply_shift`` row at every corner and the ``ring_linearity`` rows, in CI. The
-       ring rows are unmet and pending.
+     - ``supply_shift`` row at every corner and the ``ring_linearity`` rows, in CI. All
+       are unmet and pending: 11.2 °C at tt and 13.0 °C at fast, and b is 19 to 33 % of
+       the period.
    * - 17
      - The rings locked 1:1 at slow and 100 °C (CODE 1024.02), since they ran at equal
        frequency near 49 °C and both op-amps shared one bias line.
@@ -178,7 +179,8 @@ Review of the first cut
      - f_PTAT / f_REF is 1.37 at 50 °C, from a shorter rhigh array. Each op-amp has its
        own bias line, and each ring decouples its local bias with 2 pF MOS capacitors.
      - ``lock`` bench at every corner and the ratio-band rows of the ``trim`` bench over
-       20 samples, in CI.
+       20 samples, in CI. Both are unmet and pending: the pull toward 4:3 is 87 % at tt,
+       and 13 of 60 samples fall outside 1.03 to 1.94.
    * - 18
      - Every bench fed VDD from an ideal source, and the slow wakeup and supply runs
        stopped with "timestep too small".
@@ -186,14 +188,17 @@ Review of the first cut
      - Every bench feeds VDD through 10 ohm, the macro carries 10 pF of MIM decoupling,
        and rshunt = 1e12 is set. The stops were traced to the gate current of the kit's
        MOS model on high-impedance bias nodes.
-     - Every bench in CI. The rshunt comparison run is in the design notes.
+     - Every bench in CI. The rshunt comparison runs are in the design notes. The
+       wakeup run at slow and 0 °C still stops, so the wakeup row is pending.
    * - 19
      - A whole-circuit transient took 18 to 21 CPU minutes, and CI took 51 to 60 minutes
        before the model, mismatch set or drawn core.
      - risks CI's time limit
      - Benches are capped at 40 CPU minutes a run, and the mismatch set runs short
        block simulations.
-     - CI's own time, reported per bench with each landing.
+     - CI's own time. The last whole run took about 105 minutes on 8 cores, and the fast
+       top runs and the powerdown run took more than 40 CPU minutes, so both limits are
+       on the pending list.
    * - 20
      - The leaf schematics were grids of devices joined by labels, so no topology could be
        read from them.
