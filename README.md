@@ -57,7 +57,8 @@ unmet stand on the pending list (`signoff/pending`) with their reasons.
 | wakeup | at most 20 µs | 2.80 to 6.79 µs; the run at slow, 0 °C stops with "timestep too small" | 13.2 µs | unmet |
 | supply_current | at most 20 µA | 19.13 µA (10.10 analog, 9.03 logic), tt, 27 °C | 0.87 µA | met |
 | energy (stretch) | at most 1 nJ | 1.046 nJ, tt, 27 °C | | missed, gates nothing |
-| powerdown_current | at most 1 µA | see the pending list and the CI log | | |
+| powerdown_current | at most 1 µA | 0.366 µA after EN falls (0.366 after a finished conversion and after an abort), fast, 100 °C | 0.634 µA | met |
+| logic_leakage (reported) | none | 0.0231 µA (fast Liberty at 1.32 V and −40 °C, the one the kit gives) | | reported |
 | loop_ref_phase_margin | at least 45° | 71.3 to 74.0° | 26.3° | met |
 | loop_ptat_phase_margin | at least 45° | 74.8 to 78.2° | 29.8° | met |
 | startup_elements | at most 50 ms | 0.009 to 3.66 ms (worst at slow, 0 °C) | 46.3 ms | met |

@@ -267,7 +267,10 @@ frequency ratio below the current ratio. The rhigh units were shortened from 19.
 bench (two samples at tt and two at slow) the gain ratio k_PTAT / k_REF ran from 0.83
 to 1.02, against 0.999 without mismatch, and one slow sample put f_PTAT / f_REF at 0.958
 at 0 °C, below the 1.03 floor. The likely cause is the small local bias devices of the
-ring (0.5/0.5 µm diodes and 2/1 µm copies). The ratio-band rows stay pending.
+ring (0.5/0.5 µm diodes and 2/1 µm copies). In the whole CI run, 8 slow and 3 tt samples
+fell below 1.03 and 2 fast samples rose above 1.94 (0.839 to 2.070). Three fast samples
+gave no value, because the fast ring, at 21 MHz, puts fewer than 5 edges into the trim
+bench's 0.28 µs window. The ratio-band rows stay pending.
 
 ## Supply impedance and rshunt
 
