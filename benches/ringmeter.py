@@ -13,14 +13,14 @@ class MeasureError(Exception):
     pass
 
 
-def load_wrdata(path):
+def load_wrdata(path, scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise MeasureError(f"{path}: no wrdata header")
+        if not header or header[0] != scale:
+            raise MeasureError(f"{path}: no wrdata header starting with {scale}")
         columns = {name: [] for name in header}
         for number, line in enumerate(handle, start=2):
             fields = line.split()
@@ -32,8 +32,8 @@ def load_wrdata(path):
                 raise MeasureError(f"{path}:{number}: {error}") from None
             for name, value in zip(header, values):
                 columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+    if len(columns[scale]) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
     return columns
 
 

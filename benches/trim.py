@@ -254,28 +254,11 @@ def check_log(path):
 
 
 def load_table(path, scale):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != scale:
-            raise MeasureError(f"{path}: header does not start with {scale}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError as error:
-                raise MeasureError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
+    """Columns of an ngspice wrdata file as arrays, every value finite."""
+    table = {name: np.array(values) for name, values in ringmeter.load_wrdata(path, scale).items()}
+    if not all(np.all(np.isfinite(values)) for values in table.values()):
         raise MeasureError(f"{path}: a value is not finite")
-    return {name: table[:, index] for index, name in enumerate(header)}
+    return table
 
 
 def column(table, name):
