@@ -203,10 +203,10 @@ Review of the first cut
      - The leaf schematics were grids of devices joined by labels, so no topology could be
        read from them.
      - risks review and LVS debug
-     - ring_oscillator, converter_mirror, bias_startup and rhigh_array are drawn with
-       wires, signal flow from left to right and supplies at top and bottom.
-     - Reading the schematics. sense_element, opamp and rppd_array are still grids, and
-       stand on the pending list until they are redrawn before their layout.
+     - Every leaf cell is drawn with wires, signal flow from left to right and supplies
+       at top and bottom.
+     - Reading the schematics. Each redrawn cell netlists byte-identical to the netlist
+       that the benches simulated before.
    * - 21
      - The first REF period after a wake is about five times long, and the divider counts
        it as one period of the settle.
