@@ -11,7 +11,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 LOGIC_RTL := rtl/ripple_counter.sv rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
 LOGIC_DIR := build/logic
 
-.PHONY: all netlists logic synth build test sim check sweep crossings lock-crossings clean
+.PHONY: all netlists logic synth build test sim check sweep crossings lock-crossings layout clean
 
 all: build
 
@@ -30,6 +30,11 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# draw the current core's cells in Magic, outside CI until the core is drawn whole
+layout: $(NETLISTS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/current_core.tcl
 
 # build the d_cosim library with Verilator
 # vlnggen names its output after a .v argument and exits 0 on a Verilator

@@ -33,8 +33,8 @@ in weak inversion. Narrower and longer devices (0.5/4 and 1/4 µm) bring it to 2
 
 **The rhigh array matched rppd near 90 °C instead of 50 °C.** The kit's rhigh
 subcircuit takes 0.04 µm off the drawn width and its r3_cmc model takes another
-0.04 µm, so a 0.5 µm line is 0.42 µm wide electrically. Units of 26.5 µm give equal
-currents at 49 °C (tt).
+0.04 µm, so a 0.5 µm line is 0.42 µm wide electrically. Units of 26.5 µm gave equal
+currents at 49 °C (tt), before the frequency plan below shortened them.
 
 **The op-amp enable kicked each element by 9.2 mV at tt and 13.8 mV at slow.** The
 charge of a 2/1 µm input pair landed on a bare element node, against the 2 mV rule.
@@ -234,6 +234,49 @@ ring's local copies adds to it. The first cut read 0.51 °C at tt because its ri
 within 5 % of 1:1 there. The new frequency plan keeps them 1.2 to 1.6 apart, and the
 error grows with that distance. This row stays pending.
 
+## Ring supply
+
+**A ring on its own regulated supply follows the supply by a fraction of what it does on
+VDD.** These runs split the ring into two domains. The stages, the NAND, the dense PMOS
+diode and its capacitor, and the node capacitors sit on V_RING, while the copies and the
+enable inverter stay on VDD. Each ring ran alone as in the linearity runs above, but with
+the kit's models, for 3 µs after 1.2 µs, at I0 = 0.51 µA and 1.94 I0, and at 1.08 and
+1.32 V. The last column is the change of the period ratio from 1.08 to 1.32 V.
+
+| Attempt | V_RING | ss, 0 °C | tt, 27 °C | ff, 100 °C |
+|---|---|---|---|---|
+| ideal source | 0.80 V | +0.165 % | +0.125 % | +0.16 % |
+| ideal source | 0.95 V | +0.27 % | | |
+| ideal source, copy to the PMOS diode and the core's quarter copy cascoded (gate at VDD - 0.75 V) | 0.85 V | +0.128 % | +0.086 % | +0.083 % |
+| as above, with the NAND's enable input driven from V_RING | 0.85 V | +0.001 % | -0.015 % | -0.022 % |
+| shunt: four copies of the 16/1 master feed V_RING, clamped by a PMOS and an NMOS diode of 1/1 µm, copies not cascoded | 0.82 to 0.90 V | +0.66 % | | |
+| shunt with cascoded copies, enable from V_RING, diodes 0.5/2 µm | 0.88 to 0.99 V | +1.09 % | +0.29 % | +0.006 % |
+| as above, diodes 1/1 µm | | +0.30 % | +0.056 % | +0.012 % |
+| as above, diodes 4/1 µm | 0.74 to 0.80, 0.62 to 0.69, 0.45 to 0.53 V | +0.064 % | +0.065 % | +0.049 % |
+
+The NAND's enable device was the main path left. Its gate sat at VDD while its source
+and drain sat in the ring, so its on-resistance in the first stage's pull-down followed
+the supply. In the shunt runs V_RING moved by the feed copies' channel-length modulation
+until they were cascoded, and with the taller diodes the cascodes had no headroom at
+1.08 V and ss. With the 4/1 µm diodes V_RING held within 0.1 mV over the supply range at
+every corner. The ring then runs at 22 MHz at tt on I0, and the run draws 3.1 µA from
+VDD at I0 and 6.0 µA at 1.94 I0, master branch included, against 4.5 µA for a ring on
+VDD today.
+
+The whole analog circuit was run the same way at tt, both rings on one ideal V_RING of
+0.85 V, with the supply bench's temperatures and supplies. Measured from 5 µs on, the
+code moves by 0.48 °C from 1.08 to 1.32 V with only the supply split, and by 0.00 °C
+with the cascode and the enable from V_RING as well (local slope 1.79 and 1.76 LSB/°C,
+f_REF 29.0 and 28.5 MHz), against 11.2 °C on VDD. Measured from 3 µs the same runs read
+-2.6 and -3.1 °C, because the wake-up tail differs between the two supplies, so a
+record for this figure must start after the wake.
+
+None of this is in the macro yet. The shunt-fed ring needs a level shifter from V_RING
+to VDD at its output, the frequency plan taken again (the frequency ratio of two rings
+1.94 apart is 1.62 with the shunt, against 1.42 on an ideal V_RING), and the node
+capacitors retuned for f_REF near 26 MHz. Since the feed is a current source, a ring's
+edges should no longer reach VDD, which is the path suspected in the lock pull.
+
 ## Gate current stops the simulator
 
 The "timestep too small" stops that ended the first cut's slow wakeup and supply runs were
@@ -329,6 +372,31 @@ period T = a / I + b that these four runs fit, b is 6.4 ns at 1.08 V and 4.4 ns 
 at the same W / L (1/1 and 0.6/1 µm) left the ratio change at 1.03 %, so the
 drain-voltage dependence of the gates is not the cause. The source of b is still to
 be found in the stages.
+
+## Layout
+
+**Magic's DRC left the implant out of the resistors' GDS.** After a `drc check` in the
+same session, `gds write` dropped the pSD around the rppd and rhigh strips. The layout
+script therefore runs no Magic DRC, and the kit's KLayout deck judges the GDS.
+
+**Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD.** signoff's
+extraction then stopped with "the resistor ... has no EXTBlock (111/0), so it is no
+device". The script copies each resistor's pSD onto EXTBlock, and for rhigh onto nSD as
+well, with klayout.db after the write, and stops if that pSD touches Activ.
+
+**The MIM generator clipped the 36.5 µm capacitor to 30 µm.** Its parameter check caps a
+side at 30 µm, so the script makes the sense element's capacitor with
+gencell_makecell, which skips the check.
+
+**The wiring is drawn against the generators' geometry.** The script checks the size of
+each generated device and stops on a difference, so a changed generator cannot leave a
+wire beside its contact.
+
+The first cells drawn, sense_element, rppd_array and rhigh_array, pass the kit's DRC deck
+with no violation and LVS against their schematics, in a configuration outside CI
+(1817, 2052 and 308 µm²). The sense element's lv device is drawn as four fingers of
+4/2.1 µm with a dummy at each end, the hv diode as two fingers of 2/1 µm, and each array
+as parallel strips of one pitch (0.98 µm) with a dummy strip at each side.
 
 ## Benches
 
