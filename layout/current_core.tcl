@@ -180,6 +180,301 @@ proc draw_resistor_array {name device length count} {
     pin VSS m1 [expr {-$ringx - 0.08}] -1.0 [expr {-$ringx + 0.08}] 1.0 3
 }
 
+# Transistor rows
+# Each device is one finger from the kit's generator, with its gate contact on
+# the side away from its diffusion contacts, so gates leave a row on one side
+# and sources and drains on the other. Source is the left contact.
+array generated {}
+
+proc mos_cell {kind w l} {
+    global generated
+    set key $kind/$w/$l
+    if {![info exists generated($key)]} {
+        if {$kind eq "pmos"} {
+            set sides {topc 1 botc 0}
+        } else {
+            set sides {topc 0 botc 1}
+        }
+        set generated($key) [magic::gencell_makecell sg13g2::sg13_lv_$kind w $w l $l nf 1 \
+            guard 0 {*}$sides conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]
+    }
+    return $generated($key)
+}
+
+# Register an x on the track at y
+proc reach {y x} {
+    global reached
+    lappend reached([format %.3f $y]) $x
+}
+
+# Draw a Metal1 to Metal2 via on a track
+proc track_via {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    reach $y $x
+}
+
+# Draw a Metal2 to Metal3 via on a track
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    reach $y $x
+}
+
+# Join tracks with a Metal3 jumper at x
+proc jumper {x args} {
+    foreach y $args {
+        via2 $x $y
+    }
+    set ys [lsort -real $args]
+    rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+}
+
+# Draw a Metal1 stub from y1 to a via on the track at y2
+proc stub {x y1 y2} {
+    set low [expr {min($y1, $y2 - 0.2)}]
+    set high [expr {max($y1, $y2 + 0.2)}]
+    rect m1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
+    track_via $x $y2
+}
+
+# Draw every track over the x range registered on it
+proc draw_tracks {} {
+    global reached
+    foreach y [array names reached] {
+        set xs [lsort -real $reached($y)]
+        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+proc forget_tracks {} {
+    global reached
+    array unset reached
+}
+
+# Label a port at the west end of its track
+proc track_pin {name y index} {
+    global reached
+    set x [lindex [lsort -real $reached([format %.3f $y])] 0]
+    pin $name m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] $index
+}
+
+# Place a row of single fingers from its left active edge
+# Devices are {gate source drain w l}, dummies {D net w l}. The gate line is
+# the top of the gate for pmos and its bottom for nmos, and tracks maps each
+# net to its track on the gate side and on the diffusion side.
+proc draw_row {kind line x devices gatetracks sidetracks} {
+    set gap 0.8
+    foreach device $devices {
+        lassign $device gate source drain w l
+        if {$gate eq "D"} {
+            lassign $device gate net w l
+        }
+        set half [expr {$l / 2.0 + 0.34}]
+        set contact [expr {$l / 2.0 + 0.19}]
+        set cx [expr {$x + $half}]
+        if {$kind eq "pmos"} {
+            set y [expr {$line - $w / 2.0}]
+            place [mos_cell pmos $w $l] $cx $y [expr {$l + 1.3}] [expr {$w + 0.68}]
+            set gatey [expr {$line + 0.045}]
+            set padlow [expr {$line - $w - 0.025}]
+            set padhigh [expr {$line - 0.165}]
+            set sidey $padhigh
+            set filllow $padlow
+            set fillhigh [expr {$line + 0.205}]
+        } else {
+            set y [expr {$line + $w / 2.0}]
+            place [mos_cell nmos $w $l] $cx $y [expr {$l + 0.68}] [expr {$w + 0.55}]
+            set gatey [expr {$line - 0.045}]
+            set padlow [expr {$line + 0.165}]
+            set padhigh [expr {$line + $w + 0.025}]
+            set sidey $padlow
+            set filllow [expr {$line - 0.205}]
+            set fillhigh $padhigh
+        }
+        if {$gate eq "D"} {
+            # Short gate, source and drain of a dummy under Metal1
+            rect m1 [expr {$cx - $contact - 0.13}] $filllow [expr {$cx + $contact + 0.13}] $fillhigh
+            stub [expr {$cx - $contact}] $sidey [dict get $sidetracks $net]
+        } else {
+            stub $cx $gatey [dict get $gatetracks $gate]
+            stub [expr {$cx - $contact}] $sidey [dict get $sidetracks $source]
+            stub [expr {$cx + $contact}] $sidey [dict get $sidetracks $drain]
+        }
+        set x [expr {$cx + $half + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# Draw a well tap strip on the centre line y
+# The layers go down in the kit's guard ring order, diffusion last.
+proc tap_strip {contact diffusion x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+    rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+}
+
+# Map net names to tracks from a first y at a fixed pitch
+proc tracks {first nets} {
+    set map {}
+    set y $first
+    foreach net $nets {
+        dict set map $net $y
+        set y [expr {$y + 0.8}]
+    }
+    return $map
+}
+
+# Draw the pmos nwell and its tap strip, tied to VDD down the west side
+proc draw_nwell {east vdd strip} {
+    rect nwell 1.4 [expr {$vdd + 0.1}] [expr {$east + 0.8}] [expr {$strip + 0.5}]
+    tap_strip nsc nsd 2.6 [expr {$east + 0.4}] $strip
+    rect m1 1.8 [expr {$strip - 0.08}] 2.7 [expr {$strip + 0.08}]
+    rect m1 1.8 [expr {$vdd - 0.2}] 2.2 [expr {$strip + 0.08}]
+    track_via 2.0 $vdd
+}
+
+# Draw the tracks and the guard ring, with VSS joined to it on the west
+proc close_cell {vss east top} {
+    reach $vss 0.8
+    draw_tracks
+    track_via 0.8 $vss
+    rect m1 0 [expr {$vss - 0.2}] 1.0 [expr {$vss + 0.2}]
+    tap_ring lv 0 0 $east $top
+    pin VSS m1 -0.08 [expr {$vss - 0.5}] 0.08 [expr {$vss + 0.5}] 2
+}
+
+# Label ports on their tracks, leaving index 2 to VSS
+proc track_pins {pins} {
+    set index 1
+    foreach {name y} $pins {
+        track_pin $name $y $index
+        incr index [expr {$index == 1 ? 2 : 1}]
+    }
+    forget_tracks
+}
+
+# opamp
+# Input pair and load mirror are two fingers each in ABBA between dummies.
+# Each row has its own diffusion channel, since stubs from both rows would
+# meet in a shared one.
+proc draw_opamp {} {
+    new_cell opamp
+
+    # Assign the tracks of the four channels
+    set low [tracks 1.2 {ENABLE_B STAGE1 FOLD}]
+    set nside [tracks 8.6 {VSS OUT STAGE1 FOLD}]
+    set pside [tracks 12.0 {FOLD STAGE1 OUT TAIL SUPPLY BIAS VDD}]
+    set high [tracks 22.4 {INN INP BIAS ENABLE ENABLE_B}]
+    set nline 3.6
+    set pline 21.6
+    set strip 26.6
+    set top 28.2
+    set start 7.0
+
+    # Place the pmos row
+    set pair {INN TAIL FOLD 0.5 1}
+    set other {INP TAIL STAGE1 0.5 1}
+    set pend [draw_row pmos $pline $start [list \
+        {BIAS VDD BIAS 2 2} {ENABLE VDD BIAS 0.3 0.13} {ENABLE_B VDD SUPPLY 0.5 0.13} \
+        {BIAS SUPPLY TAIL 2 2} {D VDD 0.5 1} $pair $other $other $pair {D VDD 0.5 1} \
+        {BIAS SUPPLY OUT 4 2}] $high $pside]
+
+    # Place the nmos row
+    set diode {FOLD VSS FOLD 0.5 2}
+    set load {FOLD VSS STAGE1 0.5 2}
+    set nend [draw_row nmos $nline $start [list \
+        {D VSS 0.5 2} $diode $load $load $diode {D VSS 0.5 2} \
+        {STAGE1 VSS OUT 4 2} {ENABLE_B VSS STAGE1 0.3 0.13} {ENABLE_B VSS OUT 0.3 0.13}] \
+        $low $nside]
+
+    # Join the channels through Metal3
+    jumper 2.8 [dict get $high BIAS] [dict get $pside BIAS]
+    jumper 3.6 [dict get $high ENABLE_B] [dict get $low ENABLE_B]
+    foreach net {FOLD STAGE1} x {4.4 5.2} {
+        jumper $x [dict get $pside $net] [dict get $nside $net] [dict get $low $net]
+    }
+    jumper 6.0 [dict get $pside OUT] [dict get $nside OUT]
+
+    # Tie the nwell to VDD
+    draw_nwell $pend [dict get $pside VDD] $strip
+
+    # Place the Miller capacitor right of the rows, top plate to STAGE1
+    set stage1 [dict get $nside STAGE1]
+    set out [dict get $nside OUT]
+    set upper [expr {max($pend, $nend) + 1.5}]
+    set lower [expr {$upper + 2.0}]
+    set mimx [expr {$lower + 1.0 + 7.6}]
+    set mimy 12.8
+    place [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14 doports 0] $mimx $mimy 15.2 15.2
+    place [magic::gencell_makecell sg13g2::via metalbot metal2 metaltop metal6 nxcuts 1 nycuts 1] \
+        $upper $stage1 1.64 1.64
+    reach $stage1 $upper
+    rect m6 [expr {$upper - 0.82}] [expr {$stage1 - 0.82}] $mimx [expr {$stage1 + 0.82}]
+    place [magic::gencell_makecell sg13g2::via metalbot metal2 metaltop metal5 nxcuts 2 nycuts 2] \
+        $lower $out 0.7 0.7
+    reach $out $lower
+    rect m5 [expr {$lower - 0.35}] [expr {$out - 0.35}] [expr {$lower + 1.5}] [expr {$out + 0.35}]
+
+    # Close the cell and label its ports
+    close_cell [dict get $nside VSS] [expr {$mimx + 7.6 + 1.2}] $top
+    track_pins [list VDD [dict get $pside VDD] INP [dict get $high INP] \
+        INN [dict get $high INN] OUT [dict get $nside OUT] BIAS [dict get $pside BIAS] \
+        ENABLE [dict get $high ENABLE] ENABLE_B [dict get $low ENABLE_B]]
+}
+
+# converter_mirror
+# Master and copies are units of 2 um in MMLMBMMBMLMM between dummies, and
+# the follower is two fingers of 4 um.
+proc draw_converter_mirror {} {
+    new_cell converter_mirror
+
+    # Assign the tracks of the four channels
+    set low [tracks 1.2 {GATE ENABLE VL ENABLE_B}]
+    set nside [tracks 9.4 {VSS FOLLOWER SOURCE VL COPYLOW BIAS_OUT COPYBIAS VH}]
+    set pside [tracks 16.0 {VH COPYLOW COPYBIAS VDD}]
+    set high [tracks 22.0 {VH ENABLE}]
+    set nline 4.4
+    set pline 21.2
+    set strip 23.8
+    set top 25.4
+    set start 7.0
+
+    # Place the pmos row
+    set master {VH VDD VH 2 1}
+    set copylow {VH VDD COPYLOW 2 1}
+    set copybias {VH VDD COPYBIAS 2 1}
+    set dummy {D VDD 2 1}
+    set pend [draw_row pmos $pline $start [list $dummy \
+        $master $master $copylow $master $copybias $master \
+        $master $copybias $master $copylow $master $master \
+        $dummy {ENABLE VDD VH 0.3 0.13}] $high $pside]
+
+    # Place the nmos row
+    set follower {GATE FOLLOWER VH 4 2}
+    set nend [draw_row nmos $nline $start [list $follower $follower \
+        {ENABLE SOURCE FOLLOWER 1 0.13} {VL VSS VL 1 1} {ENABLE_B VSS VL 0.3 0.13} \
+        {ENABLE VL COPYLOW 1 0.13} {ENABLE BIAS_OUT COPYBIAS 0.5 0.13}] $low $nside]
+
+    # Join the channels through Metal3
+    jumper 2.8 [dict get $high ENABLE] [dict get $low ENABLE]
+    jumper 3.6 [dict get $high VH] [dict get $pside VH] [dict get $nside VH]
+    jumper 4.4 [dict get $pside COPYLOW] [dict get $nside COPYLOW]
+    jumper 5.2 [dict get $pside COPYBIAS] [dict get $nside COPYBIAS]
+    jumper 6.0 [dict get $nside VL] [dict get $low VL]
+
+    # Tie the nwell to VDD
+    draw_nwell $pend [dict get $pside VDD] $strip
+
+    # Close the cell and label its ports
+    close_cell [dict get $nside VSS] [expr {max($pend + 1.9, $nend + 1.2)}] $top
+    track_pins [list VDD [dict get $pside VDD] GATE [dict get $low GATE] \
+        SOURCE [dict get $nside SOURCE] VH [dict get $nside VH] VL [dict get $nside VL] \
+        BIAS_OUT [dict get $nside BIAS_OUT] ENABLE [dict get $high ENABLE] \
+        ENABLE_B [dict get $low ENABLE_B]]
+}
+
 # Resistor markers
 # Magic writes no EXTBlock over rppd and rhigh and no nSD over rhigh, and
 # reads neither resistor back without them. Both are copied from the pSD
@@ -234,6 +529,8 @@ set cells {
     sense_element {draw_sense_element} {}
     rppd_array {draw_resistor_array rppd_array rppd 100 16} rppd
     rhigh_array {draw_resistor_array rhigh_array rhigh 18.6 10} rhigh
+    opamp {draw_opamp} {}
+    converter_mirror {draw_converter_mirror} {}
 }
 
 proc main {} {

@@ -271,6 +271,35 @@ f_REF 29.0 and 28.5 MHz), against 11.2 °C on VDD. Measured from 3 µs the same 
 -2.6 and -3.1 °C, because the wake-up tail differs between the two supplies, so a
 record for this figure must start after the wake.
 
+**The shunt-fed ring stops the whole-circuit run.** A complete ring was then written with
+the shunt, the enable from V_RING, a level shifter to VDD behind two inverters on
+V_RING (the first shifter, driven straight from the ring's buffer, kicked the stage back
+and left a 0.13 to 0.17 % ratio change), a reset of the shifter in power-down and node
+capacitors of 0.5/0.5 µm. Alone it ran at 24.5, 25.5 and 27.4 MHz on I0 at ss 0 °C, tt
+27 °C and ff 100 °C, with a ratio change of +0.070, +0.090 and +0.039 %, and +0.046,
++0.072 and +0.036 % with the core's quarter copy cascoded as well. In the whole circuit
+at tt, four runs of the supply bench's temperatures and supplies, it stopped with
+"timestep too small" in most variants:
+
+| Variant | Runs that ended | Settled by |
+|---|---|---|
+| four 16/1 µm feeds with 16/0.5 µm cascodes, cascode bias from a 0.5/4 µm diode at a quarter of the channel current, no capacitor there | 3 of 4 | after 7 µs |
+| cascodes 4/0.5 µm and a 36 µm MIM on the cascode bias | 4 of 4 | after 7 µs (the MIM charges from 0.13 µA) |
+| the same with a 10 µm MIM | 1 of 4 | |
+| bias at the full channel current (4/1 µm sink, 0.5/3 µm diode), 20 µm MIM | 2 of 4 | |
+| the same with a 36 µm MIM | 3 of 4 | 5 µs |
+| two 16/0.5 µm feeds with 8/0.5 µm cascodes | 1 of 4 | |
+| the same with 36 µm MIMs on the incoming V_H and V_L | 4 of 4 | after 9 µs |
+| the same with a 20 µm MIM on V_H only | 1 of 4 | |
+| feeds not cascoded | 1 of 4 | |
+
+In the one variant whose four runs ended and settled, the code moved by 0.05 °C from
+1.08 to 1.32 V, measured from 7 µs, at 2.42 LSB/°C. The feeds put up to four times the gate area of the ring's own copies on
+the core's V_H and V_L, the nodes where the gate-current stop was found, and only MIM
+capacitors on those lines made every run end, at the price of a wake that no longer
+settles inside the 128 REF periods of the plan. Without cascodes the ring alone changes
+its ratio by +0.50, +0.38 and +0.03 %.
+
 None of this is in the macro yet. The shunt-fed ring needs a level shifter from V_RING
 to VDD at its output, the frequency plan taken again (the frequency ratio of two rings
 1.94 apart is 1.62 with the shunt, against 1.42 on an ideal V_RING), and the node
