@@ -15,7 +15,7 @@ LOGIC_DIR := build/logic
 
 all: build
 
-build: netlists logic synth
+build: netlists logic synth layout
 
 netlists: $(NETLISTS)
 
@@ -31,10 +31,15 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/xschem -N $(@F) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# draw the current core's cells in Magic, outside CI until the core is drawn whole
-layout: $(NETLISTS)
-	@mkdir -p build/layout
+# draw the current core in Magic, with the netlist that its LVS compares against
+layout: build/layout/current_core.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/current_core.tcl
+
+CORE_CELLS := sense_element opamp converter_mirror bias_startup rppd_array rhigh_array
+
+build/layout/current_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/current_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
 
 # build the d_cosim library with Verilator
 # vlnggen names its output after a .v argument and exits 0 on a Verilator
@@ -67,7 +72,9 @@ sim: build
 
 # build from source, test, and sign off
 check: build test
-	signoff run signoff/dahrin.toml; status=$$?; \
+	status=0; \
+	  signoff run signoff/current_core.toml || status=1; \
+	  signoff run signoff/dahrin.toml || status=1; \
 	  echo "Pending items:"; cat signoff/pending; exit $$status
 
 # sweep the element length, outside CI
@@ -107,3 +114,8 @@ lock-crossings: build
 
 clean:
 	rm -rf build
+
+# picture of the drawn core for the README, a generated file kept in doc/plots
+doc/plots/current_core_layout.png: build/layout/current_core.gds layout/render.py
+	@mkdir -p $(@D)
+	python3 layout/render.py $< $@

@@ -298,7 +298,10 @@ In the one variant whose four runs ended and settled, the code moved by 0.05 °C
 the core's V_H and V_L, the nodes where the gate-current stop was found, and only MIM
 capacitors on those lines made every run end, at the price of a wake that no longer
 settles inside the 128 REF periods of the plan. Without cascodes the ring alone changes
-its ratio by +0.50, +0.38 and +0.03 %.
+its ratio by +0.50, +0.38 and +0.03 %, and three of four whole-circuit runs stopped. With
+a private copy of the kit's models that has no gate current, used for the feeds alone,
+three of four still stopped, and used for every device of both rings, one of four, so
+these stops are not only the gate-current stop found before.
 
 None of this is in the macro yet. The shunt-fed ring needs a level shifter from V_RING
 to VDD at its output, the frequency plan taken again (the frequency ratio of two rings
@@ -421,11 +424,35 @@ gencell_makecell, which skips the check.
 each generated device and stops on a difference, so a changed generator cannot leave a
 wire beside its contact.
 
-The first cells drawn, sense_element, rppd_array and rhigh_array, pass the kit's DRC deck
-with no violation and LVS against their schematics, in a configuration outside CI
-(1817, 2052 and 308 µm²). The sense element's lv device is drawn as four fingers of
-4/2.1 µm with a dummy at each end, the hv diode as two fingers of 2/1 µm, and each array
-as parallel strips of one pitch (0.98 µm) with a dummy strip at each side.
+**The op-amp's first LVS merged FOLD and STAGE1.** The nmos and pmos rows shared one
+channel for their source and drain stubs, and stubs from opposite rows overlapped. Each
+row now has its own channel, and the nets that both rows need cross in Metal3.
+
+**Fingers under 0.3 µm came out in another shape.** The kit's generator widens the
+diffusion around their contacts and moves the gate contact, so the script measures the
+contact positions of each generated device instead of computing them.
+
+**Long narrow fingers broke Metal1 spacing (M1.b).** The generator runs the gate
+contact's Metal1 to 0.145 µm from the diffusion contacts' Metal1. Those fingers are
+made with `polycov 50` and their Metal1 is cut back to 0.05 µm past the contact.
+
+**A second GDS write in one Magic session lost the resistors' implant again.** The core's
+GDS therefore takes both arrays from their own files, which carry their markers.
+
+**The thick-oxide ring around the hv diodes broke TGO.f** (0.84 µm against 0.86 µm) once
+the tracks held the diodes off the ring. Both halves of the element pair sit in
+thin-oxide substrate rings.
+
+The core is drawn as one cell, current_core, 136.4 by 164.9 µm (22,504 µm²). The two
+elements share one pair of rows: the lv fingers (4/2.1 µm) run D A B B A A B B A D and
+the hv diode fingers (2/1 µm) D A B B A D, so both elements have one centroid. Each
+op-amp's input pair and load mirror run D A B B A D, and each converter mirror's master
+and copies share one row as D M M L M B M M B M L M M D. The arrays are parallel strips
+of one pitch (0.98 µm) with a dummy strip at each side. In the core's own configuration
+(signoff/current_core.toml, in CI) every cell passes the kit's DRC deck and LVS, and the
+start-up on the extracted core takes at most 9.49 ms (slow, 0 °C) against 3.66 ms on the
+schematic. The extraction puts 857 fF of wiring on the core, 63 fF of it on V_E of the
+REF element.
 
 ## Benches
 
