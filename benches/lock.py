@@ -16,6 +16,7 @@ from fractions import Fraction
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extracted  # noqa: E402
 import ringmeter  # noqa: E402
 from ringmeter import MeasureError  # noqa: E402
 
@@ -240,8 +241,11 @@ def copy_lines(prefix, ref_on, ptat_on, ptat_delay=0.0):
     ]
 
 
-def deck_text(name, mode, temperature, timing, header, netlist, ptat_delay=0.0):
-    """A free deck runs each ring alone in its own copy; a coupled deck runs both in one."""
+def deck_text(name, mode, temperature, timing, header, netlist, ptat_delay=0.0, own_core=True):
+    """A free deck runs each ring alone in its own copy; a coupled deck runs both in one.
+
+    own_core includes the project's current_core, for a netlist that does not define it.
+    """
     if mode == "free":
         copies = copy_lines("ref_", True, False) + copy_lines("ptat_", False, True)
         vectors = ["v(ref_clk_ref)", "v(ptat_clk_ptat)"]
@@ -255,7 +259,7 @@ def deck_text(name, mode, temperature, timing, header, netlist, ptat_delay=0.0):
         f"Lock bench, {mode} rings at {temperature:.4f} C, PTAT enable {ptat_delay * 1e9:.3f} ns late",
         f".include {header}",
         f".include {netlist}",
-        ".include current_core.spice",
+        *([".include current_core.spice"] if own_core else []),
         f".include {FREE_ANALOG}.spice",
         ".option rshunt=1e12 method=gear reltol=1e-4",
         "",
@@ -289,10 +293,21 @@ class Bench:
         self.numbers = itertools.count(1)
         self.count = 0
         self.survey_points = []
+        self.own_core = True
 
     def prepare(self):
         """Copy the SPICE levels above the cells into the run folder, as signoff copies the cells."""
-        shutil.copy(os.path.join(ROOT, "spice", "current_core.spice"), self.folder)
+        core = os.path.join(ROOT, "spice", "current_core.spice")
+        with open(self.netlist) as handle:
+            cells = handle.read()
+        try:
+            self.own_core = extracted.own_copy_needed(core, cells)
+        except extracted.NetlistError as error:
+            raise MeasureError(str(error)) from None
+        if self.own_core:
+            shutil.copy(core, self.folder)
+        else:
+            progress("the run's netlist defines current_core, so the project's copy is left out")
         with open(os.path.join(ROOT, "spice", "dahrin_analog.spice")) as handle:
             text = free_analog(handle.read())
         with open(os.path.join(self.folder, f"{FREE_ANALOG}.spice"), "w") as handle:
@@ -305,7 +320,8 @@ class Bench:
         number = next(self.numbers)
         self.count = max(self.count, number)
         name = f"lock_{number:02d}_{mode}"
-        text, vectors = deck_text(name, mode, temperature, timing, self.header, self.netlist, ptat_delay)
+        text, vectors = deck_text(name, mode, temperature, timing, self.header, self.netlist, ptat_delay,
+                                  self.own_core)
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
             handle.write(text)
         settings = dict(os.environ, PDK="ihp-sg13g2")

@@ -9,6 +9,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extracted  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join("spice", "current_core.spice")
 CORE_NAME = "current_core"
@@ -27,36 +30,21 @@ class Channel:
     mirror: str
     net: str
     opened_net: str
+    high: str = ""
 
 
 CHANNELS = (
-    Channel("ref", "xref_opamp", "xref_mirror", "gate_ref", "gate_ref_in"),
-    Channel("ptat", "xptat_opamp", "xptat_mirror", "gate_ptat", "gate_ptat_in"),
+    Channel("ref", "xref_opamp", "xref_mirror", "gate_ref", "gate_ref_in", "VH_REF"),
+    Channel("ptat", "xptat_opamp", "xptat_mirror", "gate_ptat", "gate_ptat_in", "VH_PTAT"),
 )
-
-
-@dataclass
-class Statement:
-    first: int
-    last: int
-    tokens: list
 
 
 def statements(lines):
     """Group physical lines into statements, joining + continuations and dropping comments."""
-    groups = []
-    for number, line in enumerate(lines):
-        text = re.split(r"\s[$;]|^[$;]", line, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not groups:
-                raise LoopError(f"line {number + 1} continues nothing: {line.strip()}")
-            groups[-1].last = number
-            groups[-1].tokens += text[1:].split()
-        else:
-            groups.append(Statement(number, number, text.split()))
-    return groups
+    try:
+        return extracted.statements(lines)
+    except extracted.NetlistError as error:
+        raise LoopError(str(error)) from None
 
 
 def subcircuit_ports(text):
@@ -73,21 +61,10 @@ def subcircuit_ports(text):
 
 def find_subcircuit(lines, name):
     """Return the statements of one subcircuit, from its .subckt line to its .ends line."""
-    found = None
-    for statement in statements(lines):
-        keyword = statement.tokens[0].lower()
-        if found is None:
-            if keyword == ".subckt" and len(statement.tokens) > 1 and statement.tokens[1].lower() == name:
-                found = [statement]
-            continue
-        if keyword == ".subckt":
-            raise LoopError(f"{name} holds a nested .subckt, which this bench does not read")
-        found.append(statement)
-        if keyword == ".ends":
-            return found
-    if found is None:
-        raise LoopError(f"subcircuit {name} not found")
-    raise LoopError(f"subcircuit {name} has no .ends")
+    try:
+        return extracted.find_subcircuit(lines, name)
+    except extracted.NetlistError as error:
+        raise LoopError(str(error)) from None
 
 
 def instance_nodes(statement, leaf_ports):
@@ -112,10 +89,108 @@ def pin_index(cell, pin, leaf_ports):
     return names.index(pin.lower())
 
 
-def open_loops(core_text, leaf_ports, channels=CHANNELS, name=CORE_NAME, opened=OPENED_NAME):
-    """Copy a core under another name with each loop opened between op-amp output and mirror gate.
+def open_at_mirror(body, channel, leaf_ports):
+    """Rename the mirror instance's GATE pin; return the replaced statement and the follower source net."""
+    net = channel.net.lower()
 
-    Return the copy's text, its port list, and each channel's follower source net.
+    # find the op-amp output and the mirror gate
+    carriers = []
+    for statement in body[1:-1]:
+        instance = statement.tokens[0]
+        if not any(token.lower() == net for token in statement.tokens[1:]):
+            continue
+        if instance[0].lower() == "c":
+            continue
+        carriers.append(statement)
+    expected = {channel.opamp.lower(): "OUT", channel.mirror.lower(): "GATE"}
+    names = sorted(statement.tokens[0].lower() for statement in carriers)
+    if names != sorted(expected):
+        found = ", ".join(statement.tokens[0] for statement in carriers) or "no instance"
+        raise LoopError(f"{channel.net} must join exactly {channel.opamp} and {channel.mirror}, "
+                        f"but it is on {found}")
+    replaced = {}
+    for statement in carriers:
+        instance = statement.tokens[0].lower()
+        cell, nodes = instance_nodes(statement, leaf_ports)
+        index = pin_index(cell, expected[instance], leaf_ports)
+        pins = [i for i, node in enumerate(nodes) if node.lower() == net]
+        if pins != [index]:
+            raise LoopError(f"{channel.net} must be on pin {expected[instance]} of {statement.tokens[0]} alone")
+        if instance == channel.mirror.lower():
+            nodes[index] = channel.opened_net
+            extra = [token for token in statement.tokens[1:] if "=" in token]
+            replaced[statement.first] = (statement.last, " ".join([statement.tokens[0]] + nodes + [cell] + extra))
+            source = nodes[pin_index(cell, "SOURCE", leaf_ports)]
+    return replaced, source
+
+
+def open_at_followers(body, channel):
+    """Rename the gates of the follower fingers in a flat core; return the replaced statements and their source net.
+
+    The op-amp's output devices, the Miller capacitor and every wire capacitor stay
+    on the op-amp side. The dual injection gives the same loop gain at any break
+    in a single path.
+    """
+    net = channel.net.lower()
+    if not channel.high:
+        raise LoopError(f"the {channel.name} channel names no follower drain net")
+    replaced = {}
+    drivers = []
+    sources = set()
+    for statement in body[1:-1]:
+        instance = statement.tokens[0]
+        nodes = [token.lower() for token in statement.tokens[1:] if "=" not in token]
+        if net not in nodes:
+            continue
+        if instance[0].lower() == "c" or nodes[-1] == "cap_cmim":
+            continue
+        try:
+            device = extracted.transistor(statement)
+        except extracted.NetlistError as error:
+            raise LoopError(str(error)) from None
+        if device is None:
+            raise LoopError(f"{channel.net} reaches {instance}, which is neither a transistor nor a capacitor")
+        terminals = [device.drain.lower(), device.source.lower(), device.bulk.lower()]
+        if device.gate.lower() != net:
+            drivers.append(instance)
+            continue
+        if net in terminals:
+            raise LoopError(f"{instance} has {channel.net} on its gate and on another terminal")
+
+        # open the finger at its gate
+        if device.polarity != "n" or device.drain.lower() != channel.high.lower():
+            raise LoopError(f"{instance} has its gate on {channel.net} but is no NMOS follower "
+                            f"with its drain on {channel.high}")
+        tokens = list(statement.tokens)
+        tokens[2] = channel.opened_net
+        replaced[statement.first] = (statement.last, " ".join(tokens))
+        sources.add(device.source)
+    if not replaced:
+        raise LoopError(f"no follower finger has its gate on {channel.net}")
+    if not drivers:
+        raise LoopError(f"no transistor drives {channel.net}")
+    if len({source.lower() for source in sources}) != 1:
+        raise LoopError(f"the follower fingers on {channel.net} have their sources on {', '.join(sorted(sources))}")
+    return replaced, sources.pop()
+
+
+def hierarchical(body, leaf_ports):
+    """Whether a core instantiates any subcircuit of the netlist, rather than transistors alone."""
+    for statement in body[1:-1]:
+        if statement.tokens[0][0].lower() != "x":
+            continue
+        words = [token for token in statement.tokens[1:] if "=" not in token]
+        if words and words[-1].lower() in leaf_ports:
+            return True
+    return False
+
+
+def open_loops(core_text, leaf_ports, channels=CHANNELS, name=CORE_NAME, opened=OPENED_NAME):
+    """Copy a core under another name with each loop opened between op-amp output and follower gate.
+
+    A core of leaf cells opens at the mirror instance's GATE pin, and a flat
+    extracted core at the gates of the follower fingers. Return the copy's text,
+    its port list, and each channel's follower source net.
     """
     lines = core_text.splitlines()
     body = find_subcircuit(lines, name)
@@ -124,45 +199,20 @@ def open_loops(core_text, leaf_ports, channels=CHANNELS, name=CORE_NAME, opened=
     parameters = [token for token in header.tokens[2:] if token not in ports]
     used = {token.lower() for statement in body[1:-1] for token in statement.tokens[1:]}
     used |= {port.lower() for port in ports}
+    flat = not hierarchical(body, leaf_ports)
 
     replaced = {}
     sources = {}
     for channel in channels:
-        net = channel.net.lower()
-        if net in {port.lower() for port in ports}:
+        if channel.net.lower() in {port.lower() for port in ports}:
             raise LoopError(f"{channel.net} is a port of {name}, so the loop is not closed inside it")
         if channel.opened_net.lower() in used:
             raise LoopError(f"{name} already has a net {channel.opened_net}")
-
-        # find the op-amp output and the mirror gate
-        # Wire capacitors of an extracted core stay on the op-amp side. The
-        # dual injection gives the same loop gain at any break in a single path.
-        carriers = []
-        for statement in body[1:-1]:
-            instance = statement.tokens[0]
-            if not any(token.lower() == net for token in statement.tokens[1:]):
-                continue
-            if instance[0].lower() == "c":
-                continue
-            carriers.append(statement)
-        expected = {channel.opamp.lower(): "OUT", channel.mirror.lower(): "GATE"}
-        names = sorted(statement.tokens[0].lower() for statement in carriers)
-        if names != sorted(expected):
-            found = ", ".join(statement.tokens[0] for statement in carriers) or "no instance"
-            raise LoopError(f"{channel.net} must join exactly {channel.opamp} and {channel.mirror}, "
-                            f"but it is on {found}")
-        for statement in carriers:
-            instance = statement.tokens[0].lower()
-            cell, nodes = instance_nodes(statement, leaf_ports)
-            index = pin_index(cell, expected[instance], leaf_ports)
-            pins = [i for i, node in enumerate(nodes) if node.lower() == net]
-            if pins != [index]:
-                raise LoopError(f"{channel.net} must be on pin {expected[instance]} of {statement.tokens[0]} alone")
-            if instance == channel.mirror.lower():
-                nodes[index] = channel.opened_net
-                extra = [token for token in statement.tokens[1:] if "=" in token]
-                replaced[statement.first] = (statement.last, " ".join([statement.tokens[0]] + nodes + [cell] + extra))
-                sources[channel.name] = nodes[pin_index(cell, "SOURCE", leaf_ports)]
+        if flat:
+            found, sources[channel.name] = open_at_followers(body, channel)
+        else:
+            found, sources[channel.name] = open_at_mirror(body, channel, leaf_ports)
+        replaced.update(found)
 
     # rename the copy and bring both sides of each opening out
     new_ports = ports + [net for channel in channels for net in (channel.net, channel.opened_net)]
@@ -368,6 +418,15 @@ def margins(folder, channels=CHANNELS):
     return results
 
 
+def core_source(given, netlist, leaf_ports):
+    """The file to take the core from: the one given, the run's netlist if it defines the core, or the project's."""
+    if given:
+        return given
+    if CORE_NAME in leaf_ports:
+        return netlist
+    return os.path.join(ROOT, CORE)
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -377,19 +436,22 @@ def environment(name):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("core", nargs="?", default=os.path.join(ROOT, CORE),
-                        help="SPICE file that holds the current_core subcircuit")
+    parser.add_argument("core", nargs="?",
+                        help="SPICE file that holds the current_core subcircuit (default: the run's netlist "
+                             "when it defines current_core, else the project's SPICE level)")
     options = parser.parse_args(arguments)
     try:
         folder = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         with open(netlist) as handle:
-            leaf_ports = subcircuit_ports(handle.read())
-        with open(options.core) as handle:
+            netlist_text = handle.read()
+        leaf_ports = subcircuit_ports(netlist_text)
+        core_file = core_source(options.core, netlist, leaf_ports)
+        with open(core_file) as handle:
             core_text = handle.read()
 
-        print(f"loop: opening the loops of {CORE_NAME} from {options.core}", file=sys.stderr)
+        print(f"loop: opening the loops of {CORE_NAME} from {core_file}", file=sys.stderr)
         deck = write_deck(folder, header, netlist, core_text, leaf_ports)
         print("loop: running the operating point and four injections", file=sys.stderr)
         operating_point(run_ngspice(folder, deck))

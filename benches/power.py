@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extracted  # noqa: E402
 import ringmeter  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,10 +20,19 @@ def environment(name):
     return value
 
 
-def write_deck(folder, header, netlist):
+def write_deck(folder, header, netlist, bench=os.path.join(ROOT, "benches", "top.sp")):
     """The whole-circuit deck of the top bench, with this run's models and cells."""
-    with open(os.path.join(ROOT, "benches", "top.sp")) as handle:
+    with open(bench) as handle:
         title, body = handle.read().split("\n", 1)
+
+    # leave out the project's copies of the cells that the run's netlist defines
+    with open(netlist) as handle:
+        cells = handle.read()
+    try:
+        body = extracted.drop_own_copies(body, cells, ROOT)
+    except extracted.NetlistError as error:
+        raise ringmeter.MeasureError(str(error)) from None
+
     deck = os.path.join(folder, "power.sp")
     with open(deck, "w") as handle:
         handle.write(f"{title}\n.include {header}\n.include {netlist}\n{body}")
