@@ -21,9 +21,11 @@ LEVELS = (0.75, 1.0, 1.3)
 ENABLE_AT = 20e-9
 
 # Skip the first 0.3 us of each ring run, while the ring's local bias settles
-# by a few hundred ppm. The run is kept short to hold 1.5 CPU minutes a sample.
+# by a few hundred ppm. The record runs to 1 us, so that a ring near 16 MHz
+# (the fast corner's reference ring at the low level) still puts about ten
+# edges in the window, at about 1.8 CPU minutes a sample.
 SETTLE = 0.3e-6
-STOP = 0.6e-6
+STOP = 1.0e-6
 
 # Hold the step to 0.5 ns. At 2 ns the period wandered by 46 ps rms and the
 # mean frequency read 0.8 % low, and the run took longer.

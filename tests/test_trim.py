@@ -143,6 +143,17 @@ def test_mean_frequency_needs_edges():
         trim.mean_frequency(np.arange(trim.MINIMUM_EDGES - 1) * 30e-9)
 
 
+def test_window_holds_ten_edges_of_a_slow_ring():
+    print("measuring a 16 MHz clock over the bench's ring window")
+    time = np.arange(0.0, trim.STOP + 1e-13, 0.05e-9)
+    phase = 2 * math.pi * 16e6 * np.clip(time - trim.ENABLE_AT, 0.0, None)
+    clock = 0.5 * VDD * (1 + np.sin(phase))
+    start = trim.ENABLE_AT + trim.SETTLE
+    edges = [edge for edge in trim.ringmeter.crossings(list(time), list(clock), 0.5 * VDD) if edge >= start]
+    assert len(edges) >= 10
+    assert trim.ring_frequency(time, clock, start) == pytest.approx(16e6, rel=1e-4)
+
+
 def test_ring_frequency_skips_the_start():
     print("measuring a clock that changes frequency before the window")
     time = np.arange(0.0, 1.5e-6, 0.05e-9)

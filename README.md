@@ -31,6 +31,14 @@ trim at 25 and 85 °C maps CODE to temperature.
  bias_startup: enables, one op-amp bias line a channel, start-up kicks   ◄── ANALOG_EN, WINDOW ── dahrin_logic ◄── EN
 ```
 
+The current core is drawn in Magic by one script, `layout/current_core.tcl`, from the kit's
+devices (136.4 by 164.9 µm, 22,504 µm², with 857 fF of wiring as extracted). The two
+elements share interleaved rows with one centroid, the op-amps' input pairs and loads and
+the converter mirrors are drawn in common centroid with dummies, and both arrays are
+parallel strips with a dummy at each side. The rings stay schematic.
+
+![Current core layout](doc/plots/current_core_layout.png)
+
 The two elements stay biased in power-down, at a few nA each, because they cannot be
 woken within the wake-up time. EN wakes only the converter loops, the mirrors and the
 rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it through
@@ -67,6 +75,8 @@ unmet stand on the pending list (`signoff/pending`) with their reasons.
 | ring_ratio_change (own) | within ±0.05 % | 0.83 to 4.59 % | | unmet |
 | ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.839 to 2.070; 8 slow, 3 tt and 2 fast samples outside | | unmet |
 | lock_pull (own) | at most 20 % | 87.3 % (tt, 4:3), 12.4 % (slow, 6:5), 32.8 % (fast, 3:2) | | unmet |
+| current_core DRC, LVS (own configuration) | clean, match | no violation; 97 devices and 7 ports match (extracted core) | | met |
+| startup_currents on the extracted core (own configuration) | at most 50 ms | 0.012 to 9.49 ms (worst at slow, 0 °C), extracted core | 40.5 ms | met |
 | inaccuracy, model_agreement | 2.5 °C, 2 LSB | not built (trim, model) | | pending |
 | logic rows | | not built (logic bench, reset test, flow) | | pending |
 
@@ -93,7 +103,9 @@ Build everything from source, run the tests, and sign off:
 
     make check
 
-`make check` ends with the pending list, `signoff/pending`, which names every row that is
+`make check` signs off two configurations: `signoff/current_core.toml`, the drawn core
+alone (DRC, LVS, extraction, its start-up row and a planted layout fault), and
+`signoff/dahrin.toml`, the whole macro. It ends with the pending list, `signoff/pending`, which names every row that is
 not met and every part that is not built yet, with its reason. Three targets are not part
 of CI: `make sweep` runs the element length sweep, `make crossings` runs the shortest
 bench of each block at the crossing corners of `crossings/crossings.toml` (results in
@@ -117,6 +129,7 @@ elements start on their own current, and the first conversion is valid once they
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics: sense_element, opamp, rppd_array, rhigh_array, converter_mirror, bias_startup, ring_oscillator |
+| `layout/` | the Magic script of the current core, and the script that draws its picture (`make doc/plots/current_core_layout.png`) |
 | `spice/` | current_core, dahrin_analog (with estimated wire loads) and the co-simulated dahrin_logic |
 | `rtl/` | reference_divider, ptat_counter, conversion_control, dahrin_logic and its d_cosim wrapper |
 | `syn/` | Yosys synthesis onto sg13g2_stdcell |

@@ -174,6 +174,17 @@ a 0.1 ns maximum step, because at 2 ns a ring's frequency read 1.1 % low. The ro
 pending. The local bias MIM capacitors and a separate supply path for each ring are the
 next things to try.
 
+**Neither the supply nor the bias lines carry most of the pull.** Two more runs of the lock
+bench at tt, each on a private copy of the project, changed one path at a time. With each
+ring on an ideal supply of its own, so that only the core and the enables join them, the
+pull was 86.4 % (74 ppm of 86 ppm). With a 200 kohm rhigh resistor and a 0.5 pF MIM
+capacitor between each incoming bias line (V_H, V_L) and the ring's copy, about 24 dB at
+26 MHz, it was 80.5 % (70 ppm of 87 ppm). The pull therefore runs through a path that
+neither run cut, such as the core's own supply and enables, or it is partly the
+simulator's, since two rings on one time grid already ran 26 ppm apart from one ring
+alone (the reason the bench runs its free rings as two copies in one deck). The next run
+should give each ring a copy of the core of its own in the coupled deck as well.
+
 ## Ring linearity
 
 The supply shift at slow comes from the ring, whose period fits T = a / I + b with b
@@ -453,6 +464,19 @@ of one pitch (0.98 µm) with a dummy strip at each side. In the core's own confi
 start-up on the extracted core takes at most 9.49 ms (slow, 0 °C) against 3.66 ms on the
 schematic. The extraction puts 857 fF of wiring on the core, 63 fF of it on V_E of the
 REF element.
+
+**The extracted core sits at a lower operating point than its schematic.** At tt and
+27 °C the REF array top sits at 0.381 V against 0.416 V, and the master currents are
+468 and 630 nA against 511 and 688 nA, about 8.5 % less in both channels. V_E cancels
+from the ratio, so the code moves less. The extracted netlist carries pre_layout=0 and
+the lv element device as four 4 µm fingers and the hv diode as two 2 µm fingers, and
+which of these moves V_E is not yet known. With the core extracted and the rings as
+schematics, in a private configuration, the loop margins were 66.7 to 71.6° (REF) and
+70.6 to 76.0° (PTAT) over the three corners, against 71.3 to 78.2° on the schematic, the
+wake-up 4.76 and 4.97 µs at tt and 6.40 and 6.97 µs at slow (the schematic run at slow
+and 0 °C stops), the slope at tt 2.394 against 2.279 LSB/°C, and the supply shift 11.3 °C
+at tt and 1.03 °C at slow, where the schematic run stops. The whole configuration has not
+been run on the extracted core yet.
 
 ## Benches
 
