@@ -46,14 +46,14 @@ rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it
 
 ## Results
 
-Every figure below is from the schematic, since no layout is drawn yet. Unless a row
-says otherwise, it comes from the whole CI run (`make check` on a clean clone) of commit
-a1e2e44. The commits after it drew four schematics with wires (their netlists are
-byte-identical), added the lock bench, and changed only documents and the pending list.
-The lock figures come from `signoff sim` of the lock bench at each corner. Corners are
-those of the specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs)
-and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. Rows that are
-unmet stand on the pending list (`signoff/pending`) with their reasons.
+Unless a row says otherwise, each figure comes from the whole CI run (`make check` on a
+clean clone) of commit f98be8c, which took 105 minutes on 8 cores. The macro's rows are
+judged on the schematic, with the core as its schematic and the rings as theirs. The
+core's own rows (DRC, LVS and its start-up) are judged on the extracted layout. The
+commits after f98be8c change only documents. Corners are those of the specification: tt
+(1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast (ff, 1.32 V, bcs), at
+the temperatures that each row asks for. Rows that are unmet stand on the pending list
+(`signoff/pending`) with their reasons.
 
 | Row | Limit | Result | Margin | State |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ unmet stand on the pending list (`signoff/pending`) with their reasons.
 | startup_currents | at most 50 ms | 0.009 to 3.66 ms (worst at slow, 0 °C) | 46.3 ms | met |
 | ring_b_share (own) | within ±1 % | 19.2 to 32.8 % | | unmet |
 | ring_ratio_change (own) | within ±0.05 % | 0.83 to 4.59 % | | unmet |
-| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.839 to 2.070; 8 slow, 3 tt and 2 fast samples outside | | unmet |
+| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.839 to 2.070; 8 slow, 3 tt and 2 fast samples outside, every sample measured | | unmet |
 | lock_pull (own) | at most 20 % | 87.3 % (tt, 4:3), 12.4 % (slow, 6:5), 32.8 % (fast, 3:2) | | unmet |
 | current_core DRC, LVS (own configuration) | clean, match | no violation; 97 devices and 7 ports match (extracted core) | | met |
 | startup_currents on the extracted core (own configuration) | at most 50 ms | 0.012 to 9.49 ms (worst at slow, 0 °C), extracted core | 40.5 ms | met |
@@ -82,9 +82,11 @@ unmet stand on the pending list (`signoff/pending`) with their reasons.
 
 One conversion at tt and 27 °C runs at f_REF = 26.52 MHz and f_PTAT = 32.59 MHz and takes
 45.5 µs from EN to DONE. CODE rises from 1202 at 0 °C to 1430 at 100 °C at tt. The
-whole-circuit runs took 1871 to 2453 CPU seconds each, and the mismatch runs 44 to 69
-CPU seconds each. The planted fault, the op-amp's Miller capacitor drawn at a tenth of
-its side, is caught by the reference loop's phase margin row.
+whole-circuit runs took 1730 to 2314 CPU seconds each. The powerdown run at fast does not
+print its own time; it had used 36 CPU minutes four minutes before CI ended. The planted circuit fault, the op-amp's Miller capacitor drawn at
+a tenth of its side, is caught by the reference loop's phase margin row, and the planted
+layout fault, one quarter-copy finger of a converter mirror strapped to the bias copy's
+track, by LVS in the core's own configuration.
 
 ## Commands
 
