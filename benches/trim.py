@@ -23,7 +23,7 @@ ENABLE_AT = 20e-9
 # Skip the first 0.3 us of each ring run, while the ring's local bias settles
 # by a few hundred ppm. The record runs to 1 us, so that a ring near 16 MHz
 # (the fast corner's reference ring at the low level) still puts about ten
-# edges in the window, at about 1.8 CPU minutes a sample.
+# edges in the window. A sample takes 1 to 2.2 CPU minutes.
 SETTLE = 0.3e-6
 STOP = 1.0e-6
 

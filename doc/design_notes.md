@@ -358,6 +358,30 @@ fell below 1.03 and 2 fast samples rose above 1.94 (0.839 to 2.070). Three fast 
 gave no value, because the fast ring, at 21 MHz, puts fewer than 5 edges into the trim
 bench's 0.28 µs window. The ratio-band rows stay pending.
 
+**Larger dense diodes narrow the band's misses but do not close them.** The ring record of
+the trim bench now runs to 1 µs, so the slowest ring (16.3 MHz, fast corner, low level)
+puts 11 edges in the window and every sample gives a value. Two attempts on the ring's
+sizes then ran the trim bench at 20 samples:
+
+| Ring sizes | Samples outside 1.03 to 1.94 (slow, tt, fast) | Ratio range | Gain ratio, slow | f_REF without mismatch (slow, tt, fast) |
+|---|---|---|---|---|
+| as built: diodes 0.5/0.5 µm, node capacitors 0.7/0.7 µm | 8, 3, 2 | 0.839 to 2.070 | 0.741 to 1.150 | 24.4, 26.5, 22.7 MHz |
+| diodes 1/1 µm, node capacitors 0.45/0.45 µm | 7, 1, 2 | 0.906 to 2.058 | 0.814 to 1.188 | 21.1, 27.9, 29.9 MHz |
+| diodes 2/2 µm, node capacitors 0.28/0.28 µm | 5, not run, 3 | 0.939 to 2.066 | 0.855 to 1.183 | 13.7 to 17.2 MHz at slow |
+
+A diagnostic deck of one ring on a fixed master current, 40 seeds, with mismatch switched
+off one group at a time, split the spread of ln f at slow (about 9 %) into the dense
+diodes (7.1 %, mostly the NMOS one), the core's mirror devices (4.0 %, mostly the V_L
+diode of 1/1 µm in the converter mirror), the copies (3.1 %), the gates (2.1 %) and the
+rest (1.8 %). Once the diodes are large, the core's V_L diode and the copies leave about
+5 to 6 % a ring. Without mismatch the two rings' gains differ by 8 to 11 % (gain ratio
+0.888 to 0.919), the ring's nonlinearity again, which puts the slow corner's lowest
+ratio only 3.6 % above 1.03. The same samples fall outside in every attempt. The second
+attempt lowers f_REF at slow too far, and the first would bring the conversion at slow
+to an estimated 57 to 58 µs and add about 0.5 µA of logic current at tt, so neither is
+in the macro. The next step is a larger V_L diode in the converter mirror with its
+copies, together with the ring supply above, which removes most of the nonlinearity.
+
 ## Supply impedance and rshunt
 
 Every bench now feeds VDD through 10 ohm, and the macro carries four 40 µm MIM squares
