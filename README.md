@@ -32,7 +32,8 @@ trim at 25 and 85 °C maps CODE to temperature.
 ```
 
 The current core is drawn in Magic by one script, `layout/current_core.tcl`, from the kit's
-devices (136.4 by 164.9 µm, 22,504 µm², with 857 fF of wiring as extracted). The two
+devices (136.4 by 164.9 µm). In the CI run of f98be8c, signoff's figures for it in the
+core's own configuration are 22,504 µm² of area and 857 fF of extracted wiring. The two
 elements share interleaved rows with one centroid, the op-amps' input pairs and loads and
 the converter mirrors are drawn in common centroid with dummies, and both arrays are
 parallel strips with a dummy at each side. The rings stay schematic.

@@ -504,6 +504,11 @@ been run on the extracted core yet.
 
 ## Benches
 
+**The planted Miller fault no longer applied after the op-amp was redrawn.** Its patch
+carried the grid schematic's lines as context, so `patch` refused it, and signoff would
+have counted the crash as a miss. The patch was made again against the wired schematic,
+with the same change of the capacitor's side, and the whole CI run of f98be8c caught it.
+
 **The leakage figure failed in a clean clone.** The powerdown bench hands the logic
 power script a work folder relative to the project, and sta, which runs inside that
 folder, could not find its script there. Every path is now resolved before sta or
