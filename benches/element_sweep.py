@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "element_sweep"
 ELEMENT_NETLIST = ROOT / "build" / "xschem" / "sense_element.spice"
 ARRAY_NETLIST = ROOT / "build" / "xschem" / "rppd_array.spice"
-LENGTHS_UM = [1.0, 1.5, 2.0, 2.1, 2.2, 2.5, 3.0, 4.0, 6.0]
+LENGTHS_UM = [1.0, 1.5, 1.6, 1.7, 1.8, 1.9, 2.0, 2.1, 2.5, 3.0]
 CENTER_C = 50.0
 GRID_UM = 0.1
 

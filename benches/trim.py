@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import extracted  # noqa: E402
 import ringmeter  # noqa: E402
 from ringmeter import MeasureError  # noqa: E402
 
@@ -35,20 +36,23 @@ LEVEL_TOLERANCE = 0.02
 
 # Reach the array tops and master diodes by their hierarchical names. A wrong
 # top name leaves the injection on a node of its own, which the level check
-# catches, and a wrong device name stops ngspice.
+# catches, and a wrong device name stops ngspice. In an extracted core the
+# master is its fingers, found by their connection, and its current is their sum.
 CORE = "xdut.xcore"
 CHANNELS = {
-    "ref": {"top": f"{CORE}.top_ref", "master": f"@n.{CORE}.xref_mirror.xmmaster.nsg13_lv_pmos[ids]",
-            "clock": "v(clk_ref)"},
-    "ptat": {"top": f"{CORE}.top_ptat", "master": f"@n.{CORE}.xptat_mirror.xmmaster.nsg13_lv_pmos[ids]",
-             "clock": "v(clk_ptat)"},
+    "ref": {"top": f"{CORE}.top_ref", "high": "VH_REF", "clock": "v(clk_ref)", "master": "ref_master"},
+    "ptat": {"top": f"{CORE}.top_ptat", "high": "VH_PTAT", "clock": "v(clk_ptat)", "master": "ptat_master"},
+}
+HIERARCHICAL_MASTER = {
+    "ref": f"@n.{CORE}.xref_mirror.xmmaster.nsg13_lv_pmos[ids]",
+    "ptat": f"@n.{CORE}.xptat_mirror.xmmaster.nsg13_lv_pmos[ids]",
 }
 SWEEP_FILE = "trim_sweep.txt"
 
 DECK = """Dahrin mismatch set of one sample
 .include {header}
 .include {netlist}
-.include {root}/spice/current_core.spice
+{own_core}
 .include {analog}
 .option rshunt=1e12
 
@@ -80,10 +84,11 @@ iinject_ptat {ptat_top} 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {clocks} {masters}
+save {clocks} {probes}
 
 * sweep the temperature with both rings stopped
 dc temp {sweep}
+{let_masters}
 wrdata {sweep_file} {masters}
 
 * read each channel at the middle temperature and at the corner
@@ -119,6 +124,7 @@ RUN = """
 alter @v{ring}_source[pulse] = [ 0 {vdd} {enable_at} 1n 1n 1 2 ]
 alter @v{other}_source[pulse] = [ 0 0 {enable_at} 1n 1n 1 2 ]
 tran {step} {stop}
+{let_masters}
 wrdata {data} {clock} {masters}
 """
 
@@ -189,6 +195,23 @@ def split_analog(analog_text, cells_text):
     return ports + ["REF_ENABLE"], "\n".join([header] + body + [".ends dahrin_analog_split", ""])
 
 
+def master_expressions(cells_text, own_core=os.path.join(ROOT, "spice", "current_core.spice")):
+    """The core's include line, and each channel's master current as an ngspice expression
+    with the vectors that it reads.
+
+    A netlist that defines current_core itself holds the extracted core, whose
+    master is its fingers; otherwise the project's hierarchical core is included.
+    """
+    try:
+        if extracted.own_copy_needed(own_core, cells_text):
+            return f".include {own_core}", {ring: (probe, [probe]) for ring, probe in HIERARCHICAL_MASTER.items()}
+        return "* current_core comes extracted with the cells", {
+            ring: extracted.current_sum(extracted.master_fingers(cells_text, channel["high"]), CORE)
+            for ring, channel in CHANNELS.items()}
+    except extracted.NetlistError as error:
+        raise MeasureError(str(error)) from error
+
+
 def write_deck(folder, header, netlist, vdd, temperature):
     # A current source on the top of each array moves that channel's master
     # current, since the op-amp holds the array at V_E and the follower carries
@@ -213,24 +236,28 @@ def write_deck(folder, header, netlist, vdd, temperature):
         raise MeasureError(f"dahrin_analog has ports that this bench does not drive: {', '.join(unknown)}")
     instance = " ".join(["xdut"] + [nets[port] for port in ports] + ["dahrin_analog_split"])
 
+    own_core, expressions = master_expressions(cells_text)
     clocks = " ".join(channel["clock"] for channel in CHANNELS.values())
     masters = " ".join(channel["master"] for channel in CHANNELS.values())
+    probes = " ".join(probe for ring in CHANNELS for probe in expressions[ring][1])
+    let_masters = "\n".join(f"let {CHANNELS[ring]['master']} = {expressions[ring][0]}" for ring in CHANNELS)
     levels = ""
     for index, factor in enumerate(LEVELS):
         levels += LEVEL.format(factor=factor)
         for ring, other in (("ref", "ptat"), ("ptat", "ref")):
             levels += RUN.format(ring=ring, other=other, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
                                  step=f"{MAX_STEP:g}", stop=f"{STOP:g}", data=run_file(ring, index),
-                                 clock=CHANNELS[ring]["clock"], masters=masters)
-    deck = DECK.format(
-        header=header, netlist=netlist, root=ROOT, analog=analog, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
+                                 clock=CHANNELS[ring]["clock"], masters=masters,
+                                 let_masters=let_masters)
+    text = DECK.format(
+        header=header, netlist=netlist, own_core=own_core, analog=analog, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
         instance=instance, ref_top=CHANNELS["ref"]["top"], ptat_top=CHANNELS["ptat"]["top"],
-        clocks=clocks, masters=masters, sweep=" ".join(f"{value:g}" for value in SWEEP_C),
+        clocks=clocks, probes=probes, let_masters=let_masters, masters=masters, sweep=" ".join(f"{value:g}" for value in SWEEP_C),
         sweep_file=SWEEP_FILE, middle=f"{MIDDLE_C:g}", temp=f"{temperature:g}",
-        ref_master=CHANNELS["ref"]["master"], ptat_master=CHANNELS["ptat"]["master"], levels=levels)
+        ref_master=expressions["ref"][0], ptat_master=expressions["ptat"][0], levels=levels)
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as handle:
-        handle.write(deck)
+        handle.write(text)
     return path
 
 

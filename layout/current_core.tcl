@@ -62,13 +62,15 @@ proc new_cell {name} {
 proc draw_sense_element {} {
     new_cell sense_element
 
-    # Place the lv device, four fingers of 4 um between two dummies
-    set top [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l 2.1 nf 6 \
+    # Place the lv device, four fingers of 4/1.7 um between two dummies
+    # The generator puts a finger every length + 0.38 um.
+    set length 1.7
+    set top [magic::gencell_makecell sg13g2::sg13_lv_nmos w 4 l $length nf 6 \
         guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]
     set lvx 9.5
     set lvy 4.5
-    set pitch 2.48
-    place $top $lvx $lvy 15.18 4.55
+    set pitch [expr {$length + 0.38}]
+    place $top $lvx $lvy [expr {6 * $pitch + 0.3}] 4.55
     set west [expr {$lvx - 3 * $pitch - 0.13}]
     set east [expr {$lvx + 3 * $pitch + 0.13}]
 
@@ -85,7 +87,8 @@ proc draw_sense_element {} {
             rect m1 [expr {$x - 0.13}] [expr {$lvy + 1.7}] [expr {$x + 0.13}] [expr {$lvy + 2.1}]
         }
     }
-    tap_ring lv [expr {$lvx - 8.19}] [expr {$lvy - 3.5}] [expr {$lvx + 8.19}] [expr {$lvy + 3.105}]
+    set reach [expr {3 * $pitch + 0.75}]
+    tap_ring lv [expr {$lvx - $reach}] [expr {$lvy - 3.5}] [expr {$lvx + $reach}] [expr {$lvy + 3.105}]
 
     # Place the hv diode, two fingers of 2 um
     set diode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 1 nf 2 \
@@ -107,7 +110,7 @@ proc draw_sense_element {} {
 
     # Join the two rings in Metal1
     # LVS takes a source fed only through the substrate as open.
-    rect m1 [expr {$lvx + 8.11}] 3.0 [expr {$ringwest + 0.08}] 3.4
+    rect m1 [expr {$lvx + $reach - 0.08}] 3.0 [expr {$ringwest + 0.08}] 3.4
 
     # Route OUT over the rings in Metal2, VDD down to the bottom edge
     via1 $lvx [expr {$lvy + 2.275}]
@@ -135,7 +138,7 @@ proc draw_sense_element {} {
     rect m5 2.7 8.5 3.3 11.0
 
     pin VDD m2 [expr {$lvx - 0.2}] 0 [expr {$lvx + 0.2}] 0.4 1
-    pin VSS m1 [expr {$lvx - 8.27}] 3.0 [expr {$lvx - 8.11}] 4.0 2
+    pin VSS m1 [expr {$lvx - $reach - 0.08}] 3.0 [expr {$lvx - $reach + 0.08}] 4.0 2
     pin OUT m2 17.0 8.4 18.0 8.8 3
 }
 
@@ -595,9 +598,9 @@ proc draw_sense_pair {} {
     set start 7.0
 
     # Place the lv row, gate and source on V_E, drain on VDD
-    set a {VE_A VE_A VDD 4 2.1}
-    set b {VE_B VE_B VDD 4 2.1}
-    set dummy {D VSS 4 2.1}
+    set a {VE_A VE_A VDD 4 1.7}
+    set b {VE_B VE_B VDD 4 1.7}
+    set dummy {D VSS 4 1.7}
     set lvend [draw_row nmos 2.8 $start [list $dummy $a $b $b $a $a $b $b $a $dummy] \
         $lvlow $lvside]
 
@@ -877,8 +880,8 @@ proc write_cell {name arrays} {
 # Cells, their drawing and the resistor arrays whose markers they need
 set cells {
     sense_element {draw_sense_element} {}
-    rppd_array {draw_resistor_array rppd_array rppd 100 16} {rppd_array rppd}
-    rhigh_array {draw_resistor_array rhigh_array rhigh 18.6 10} {rhigh_array rhigh}
+    rppd_array {draw_resistor_array rppd_array rppd 92.1 16} {rppd_array rppd}
+    rhigh_array {draw_resistor_array rhigh_array rhigh 17.12 10} {rhigh_array rhigh}
     opamp {draw_opamp} {}
     converter_mirror {draw_converter_mirror} {}
     bias_startup {draw_bias_startup} {}

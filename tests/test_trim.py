@@ -307,3 +307,42 @@ def test_run_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert trim.main() == 1
+
+
+# master current of a hierarchical or an extracted core
+
+def test_hierarchical_core_is_included_and_probed_by_name(tmp_path):
+    print("checking the masters of a netlist without current_core")
+    with open(case("trim_cells.spice")) as handle:
+        cells = handle.read()
+    own = tmp_path / "current_core.spice"
+    own.write_text(".subckt current_core VDD VSS\n.ends current_core\n")
+    include, expressions = trim.master_expressions(cells, str(own))
+    assert include == f".include {own}"
+    assert expressions["ref"][0] == "@n.xdut.xcore.xref_mirror.xmmaster.nsg13_lv_pmos[ids]"
+    assert expressions["ptat"][0] == "@n.xdut.xcore.xptat_mirror.xmmaster.nsg13_lv_pmos[ids]"
+
+
+def test_extracted_master_is_the_sum_of_its_fingers(tmp_path):
+    print("checking the masters of an extracted core, each channel on its own fingers")
+    with open(case("extracted_core.spice")) as handle:
+        cells = handle.read()
+    own = tmp_path / "current_core.spice"
+    own.write_text(".subckt current_core VDD VSS\n.ends current_core\n")
+    include, expressions = trim.master_expressions(cells, str(own))
+    assert include.startswith("*")
+    ref, ref_probes = expressions["ref"]
+    ptat, ptat_probes = expressions["ptat"]
+    assert ref_probes == [f"@n.xdut.xcore.{name}.nsg13_lv_pmos[ids]" for name in ("x3", "x10", "x20", "x22")]
+    assert ptat_probes == [f"@n.xdut.xcore.{name}.nsg13_lv_pmos[ids]" for name in ("x0", "x17", "x19")]
+    assert ref == "(" + " + ".join(ref_probes) + ")"
+
+
+def test_extracted_core_without_master_fails(tmp_path):
+    print("checking an extracted core whose reference master is missing")
+    with open(case("extracted_core.spice")) as handle:
+        cells = handle.read().replace("VH_REF VH_REF VDD", "VH_REF VH_REF VSS")
+    own = tmp_path / "current_core.spice"
+    own.write_text(".subckt current_core VDD VSS\n.ends current_core\n")
+    with pytest.raises(MeasureError):
+        trim.master_expressions(cells, str(own))

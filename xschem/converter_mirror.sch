@@ -13,15 +13,15 @@ C {devices/opin.sym} 1300 120 0 0 {name=p6 lab=VL}
 C {devices/iopin.sym} 1300 40 0 0 {name=p7 lab=BIAS_OUT}
 C {devices/ipin.sym} -300 60 0 0 {name=p8 lab=ENABLE}
 C {devices/ipin.sym} -300 100 0 0 {name=p9 lab=ENABLE_B}
-C {devices/nmos4.sym} 200 -20 0 0 {name=MFOLLOWER model=sg13_lv_nmos spiceprefix=X w=8u l=2u m=1 extra="ad=2.72p as=2.72p pd=16.68u ps=16.68u"}
+C {devices/nmos4.sym} 200 -20 0 0 {name=MFOLLOWER model=sg13_lv_nmos spiceprefix=X w=4u l=2u m=2 extra="ad=1.36p as=1.36p pd=8.68u ps=8.68u"}
 C {devices/nmos4.sym} 200 100 0 0 {name=MFOLLOWEROFF model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
-C {devices/pmos4.sym} 200 -200 0 0 {name=MMASTER model=sg13_lv_pmos spiceprefix=X w=16u l=1u m=1 extra="ad=5.44p as=5.44p pd=32.68u ps=32.68u"}
+C {devices/pmos4.sym} 200 -200 0 0 {name=MMASTER model=sg13_lv_pmos spiceprefix=X w=2u l=1u m=8 extra="ad=0.68p as=0.68p pd=4.68u ps=4.68u"}
 C {devices/pmos4.sym} 400 -200 0 0 {name=MMASTEROFF model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
-C {devices/pmos4.sym} 600 -200 0 0 {name=MCOPYLOW model=sg13_lv_pmos spiceprefix=X w=4u l=1u m=1 extra="ad=1.36p as=1.36p pd=8.68u ps=8.68u"}
+C {devices/pmos4.sym} 600 -200 0 0 {name=MCOPYLOW model=sg13_lv_pmos spiceprefix=X w=2u l=1u m=2 extra="ad=0.68p as=0.68p pd=4.68u ps=4.68u"}
 C {devices/nmos4.sym} 600 0 0 0 {name=MCOPYLOWOFF model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
 C {devices/nmos4.sym} 600 200 0 0 {name=MDIODELOW model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ad=0.34p as=0.34p pd=2.68u ps=2.68u"}
 C {devices/nmos4.sym} 860 200 0 0 {name=MDIODELOWOFF model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
-C {devices/pmos4.sym} 1000 -200 0 0 {name=MCOPYBIAS model=sg13_lv_pmos spiceprefix=X w=4u l=1u m=1 extra="ad=1.36p as=1.36p pd=8.68u ps=8.68u"}
+C {devices/pmos4.sym} 1000 -200 0 0 {name=MCOPYBIAS model=sg13_lv_pmos spiceprefix=X w=2u l=1u m=2 extra="ad=0.68p as=0.68p pd=4.68u ps=4.68u"}
 C {devices/nmos4.sym} 1000 0 0 0 {name=MCOPYBIASOFF model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ad=0.17p as=0.17p pd=1.68u ps=1.68u"}
 C {devices/lab_pin.sym} -260 60 2 0 {name=l1 sig_type=std_logic lab=ENABLE}
 C {devices/lab_pin.sym} -260 100 2 0 {name=l2 sig_type=std_logic lab=ENABLE_B}
@@ -93,7 +93,9 @@ under 0.8 V} 40 -70 0 0 0.2 0.2 {}
 T {second off device
 of the branch} 40 150 0 0 0.2 0.2 {}
 T {master, fixed by
-the ring interface} 40 -290 0 0 0.2 0.2 {}
+the ring interface:
+eight 2u/1u fingers,
+the unit of every copy} 40 -290 0 0 0.2 0.2 {}
 T {pulls VH to
 VDD in
 power-down} 440 -290 0 0 0.2 0.2 {}

@@ -14,7 +14,7 @@ C {opin.sym} 3370 0 0 0 {name=p6 lab=OUT}
 C {pmos4.sym} 680 -90 0 0 {name=M_EN_P model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
 C {nmos4.sym} 680 90 0 0 {name=M_EN_N model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
 C {sg13g2_pr/cap_cmim.sym} 460 -180 2 0 {name=C_VH model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {pmos4.sym} 0 -180 0 0 {name=M_COPY_P model=sg13_lv_pmos spiceprefix=X w=8u l=1u m=1 extra="ad=2.72p as=2.72p pd=16.68u ps=16.68u"}
+C {pmos4.sym} 0 -180 0 0 {name=M_COPY_P model=sg13_lv_pmos spiceprefix=X w=2u l=1u m=4 extra="ad=0.68p as=0.68p pd=4.68u ps=4.68u"}
 C {nmos4.sym} 0 180 0 0 {name=M_DIODE_N model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u m=1 extra="ad=0.17p as=0.17p pd=1.68u ps=1.68u"}
 C {nmos4.sym} 300 180 0 0 {name=M_COPY_N model=sg13_lv_nmos spiceprefix=X w=2u l=1u m=1 extra="ad=0.68p as=0.68p pd=4.68u ps=4.68u"}
 C {sg13g2_pr/cap_cmim.sym} 160 180 0 0 {name=C_VL model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
@@ -249,9 +249,11 @@ rectifies into a shift
 of the gate current. No
 gate on this node leaks
 into it} 480 -290 0 0 0.2 0.2 {}
-T {I/2 copy of the 16u/1u
-master, same L; off with
-VH at VDD} -170 -270 0 0 0.2 0.2 {}
+T {I/2 copy of the master:
+four of its 2u/1u fingers,
+since a wide copy of narrow
+fingers mirrors 10 % low;
+off with VH at VDD} -170 -270 0 0 0.2 0.2 {}
 T {the gates are 4 times
 this diode, so they
 carry twice the channel

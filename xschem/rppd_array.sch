@@ -7,24 +7,24 @@ E {}
 C {devices/iopin.sym} -300 -100 0 1 {name=p1 lab=TOP}
 C {devices/iopin.sym} 2000 -100 0 0 {name=p2 lab=BOTTOM}
 C {devices/iopin.sym} -300 120 0 1 {name=p3 lab=VSS}
-C {sg13g2_pr/rppd.sym} -60 0 3 0 {name=RDUMMY1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 100 0 3 0 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=R2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 300 0 3 0 {name=R3 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 400 0 3 0 {name=R4 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 0 3 0 {name=R5 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 0 3 0 {name=R6 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 0 3 0 {name=R7 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 800 0 3 0 {name=R8 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 900 0 3 0 {name=R9 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1000 0 3 0 {name=R10 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1100 0 3 0 {name=R11 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1200 0 3 0 {name=R12 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1300 0 3 0 {name=R13 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1400 0 3 0 {name=R14 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1500 0 3 0 {name=R15 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1600 0 3 0 {name=R16 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1760 0 3 0 {name=RDUMMY2 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -60 0 3 0 {name=RDUMMY1 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 0 3 0 {name=R1 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 3 0 {name=R2 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 0 3 0 {name=R3 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 3 0 {name=R4 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 0 3 0 {name=R5 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 3 0 {name=R6 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 0 3 0 {name=R7 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 3 0 {name=R8 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 0 3 0 {name=R9 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 0 3 0 {name=R10 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 0 3 0 {name=R11 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 0 3 0 {name=R12 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 0 3 0 {name=R13 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 0 3 0 {name=R14 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 0 3 0 {name=R15 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 0 3 0 {name=R16 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1760 0 3 0 {name=RDUMMY2 w=0.5e-6 l=92.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_wire.sym} 150 0 0 0 {name=l1 sig_type=std_logic lab=n1}
 C {devices/lab_wire.sym} 250 0 0 0 {name=l2 sig_type=std_logic lab=n2}
 C {devices/lab_wire.sym} 350 0 0 0 {name=l3 sig_type=std_logic lab=n3}
@@ -70,7 +70,8 @@ N 1730 0 1730 120 {lab=VSS}
 N 1790 0 1790 120 {lab=VSS}
 T {dummy end segment,
 tied to VSS} -160 150 0 0 0.2 0.2 {}
-T {100 um by 0.5 um, 200 squares a unit,
-16 in series for 3200 squares} 200 -90 0 0 0.2 0.2 {}
+T {92.1 um by 0.5 um, 184 squares a unit,
+16 in series for 2947 squares: 0.51 uA
+from the fingered element's 0.39 V at 50 C} 200 -90 0 0 0.2 0.2 {}
 T {dummy end segment,
 tied to VSS} 1700 150 0 0 0.2 0.2 {}

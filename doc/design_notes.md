@@ -6,26 +6,49 @@ schematic simulations at the corner named, unless the entry says otherwise.
 ## Element length sweep
 
 `make sweep` runs a .dc temperature sweep of the element and the rppd converter at tt
-from 0 to 100 °C and fits the first-order coefficient at 50 °C. The lv device of the
-element is 16 µm wide, the hv diode 4/1 µm.
+from 0 to 100 °C and fits the first-order coefficient at 50 °C. The element is swept as
+it is drawn: the lv device as four fingers of 4 µm, the hv diode as two fingers of 2/1 µm,
+over the rppd array of 16 strips of 0.5 by 92.1 µm (`make sweep`, schematic).
 
 | lv length (µm) | V_E (V) | V_E (ppm/K) | I_REF (ppm/K) | I_REF (µA) |
 |---|---|---|---|---|
-| 1.0 | 0.4259 | 352.3 | 167.7 | 0.5206 |
-| 1.5 | 0.4231 | 265.1 | 80.6 | 0.5172 |
-| 2.0 | 0.4198 | 197.3 | 12.9 | 0.5132 |
-| 2.1 | 0.4192 | 185.4 | 1.0 | 0.5125 |
-| 2.2 | 0.4186 | 174.0 | -10.4 | 0.5117 |
-| 2.5 | 0.4168 | 142.1 | -42.3 | 0.5096 |
-| 3.0 | 0.4141 | 95.3 | -89.0 | 0.5062 |
-| 4.0 | 0.4095 | 19.0 | -165.3 | 0.5006 |
-| 6.0 | 0.4023 | -93.7 | -277.9 | 0.4918 |
+| 1.0 | 0.3905 | 315.5 | 131.3 | 0.5182 |
+| 1.5 | 0.3874 | 222.1 | 37.9 | 0.5141 |
+| 1.6 | 0.3868 | 206.2 | 22.0 | 0.5132 |
+| 1.7 | 0.3861 | 191.0 | 6.8 | 0.5123 |
+| 1.8 | 0.3854 | 176.5 | -7.6 | 0.5114 |
+| 1.9 | 0.3847 | 162.6 | -21.5 | 0.5105 |
+| 2.0 | 0.3841 | 149.3 | -34.8 | 0.5097 |
+| 2.1 | 0.3834 | 136.5 | -47.6 | 0.5088 |
+| 2.5 | 0.3810 | 89.7 | -94.3 | 0.5056 |
+| 3.0 | 0.3782 | 39.2 | -144.8 | 0.5019 |
 
-I_REF is flat at 2.1 µm, which was chosen. V_E then has +185 ppm/K rather than the
-+170 ppm/K of rppd's sheet, because the array's head resistance has a coefficient of
-its own and the flat point is set by the whole array.
+I_REF is flat at 1.75 µm, and the grid's nearest length, 1.7 µm, was chosen. V_E then has
++191 ppm/K rather than the +170 ppm/K of rppd's sheet, because the array's head
+resistance has a coefficient of its own and the flat point is set by the whole array.
+
+**The first sweep took the element as one 16 µm device, and the drawn element sat
+35 mV lower.** That sweep put the flat point at 2.1 µm, with V_E at 0.419 V. Drawn as
+four 4 µm fingers with hv fingers of 2 µm, the element gave 0.385 V at 2.1 µm and
++137 ppm/K: the model's narrow-width terms move the zero-V_GS current of the lv device.
+The whole extracted core then ran 8.5 % below its schematic, f_REF at tt fell from 26.5 to
+22.1 MHz, and a conversion at tt took 55.4 µs against the 60 µs limit (`signoff sim` of
+the top bench on the extracted core). The schematic now draws each device as the fingers
+of the layout, the length comes from this sweep of the fingered element, and both arrays
+are shortened by the same 7.9 % (rppd strips 100 to 92.1 µm, rhigh strips 18.6 to
+17.12 µm), which brings I_REF back to 0.512 µA and keeps I_PTAT / I_REF.
 
 ## Current core
+
+**The rings' V_H copy read 10 % low against the drawn master.** The converter master is
+drawn as eight fingers of 2/1 µm, and the ring's copy was one 8/1 µm device. Alone at
+0.5 µA, that copy gives 0.457 of the master's current against 0.555 with the 16/1 µm
+master of the first schematic (ngspice .op at tt): the narrow fingers sit at another
+threshold. The copy is now four fingers of 2/1 µm, which gives 0.507, and the converter
+mirror's schematic names every device as the fingers of its layout. With the element
+and arrays above, the extracted core's masters carry 511 nA (REF) and 728 nA (PTAT) at
+50 °C, and f_REF at 50 °C is 24.4 MHz against 22.0 MHz before both changes (trim bench at
+tt, no mismatch, extracted core).
 
 **Op-amp bias copy came out 3.6 to 1 instead of 2 to 1.** The bias diode sat at 0.2 V
 and the sink at 0.7 V, and drain-induced barrier lowering skewed the copy even at 2 µm
@@ -347,7 +370,8 @@ master branch), because most of it is crowbar current through the slow ramps.
 channel at 1.37 times the reference current at 50 °C, the slope bench at slow read
 CODE 1068 at 0 °C, a ratio of 1.043, because the ring's nonlinearity compresses the
 frequency ratio below the current ratio. The rhigh units were shortened from 19.3 to
-18.6 µm, so the current ratio is 1.43 at 50 °C and the frequency ratio about 1.37.
+18.6 µm, so the current ratio is 1.43 at 50 °C and the frequency ratio about 1.37. (Both
+arrays were later shortened by 7.9 % for the fingered element; see Element length sweep.)
 
 **The mismatch set shows the rings' gains apart by up to 17 %.** In the trial of the trim
 bench (two samples at tt and two at slow) the gain ratio k_PTAT / k_REF ran from 0.83
@@ -479,7 +503,7 @@ the tracks held the diodes off the ring. Both halves of the element pair sit in
 thin-oxide substrate rings.
 
 The core is drawn as one cell, current_core, 136.4 by 164.9 µm (22,504 µm²). The two
-elements share one pair of rows: the lv fingers (4/2.1 µm) run D A B B A A B B A D and
+elements share one pair of rows: the lv fingers (4/1.7 µm) run D A B B A A B B A D and
 the hv diode fingers (2/1 µm) D A B B A D, so both elements have one centroid. Each
 op-amp's input pair and load mirror run D A B B A D, and each converter mirror's master
 and copies share one row as D M M L M B M M B M L M M D. The arrays are parallel strips
@@ -508,6 +532,16 @@ been run on the extracted core yet.
 carried the grid schematic's lines as context, so `patch` refused it, and signoff would
 have counted the crash as a miss. The patch was made again against the wired schematic,
 with the same change of the capacitor's side, and the whole CI run of f98be8c caught it.
+
+**The Miller fault had to move into the layout once the macro ran on the extracted
+core.** A change of the schematic alone no longer reaches the simulation, which reads the
+extraction. The patch now changes the layout script and the op-amp schematic alike, so
+LVS still matches and the loop bench sees the fault. A side of a tenth (1.4 µm) could not
+be drawn: the kit's MIM generator makes no TopVia1 on so small a plate, so the top plate
+stayed open, and LVS found the capacitor unconnected. At a quarter of the side (3.5 µm),
+centred on the op-amp's output tracks, DRC and LVS pass, and the reference loop's phase
+margin at tt falls to 19.9° at 0 °C and 28.9° at 100 °C (`signoff sim` of the loop bench on
+a patched copy), against 45°.
 
 **The leakage figure failed in a clean clone.** The powerdown bench hands the logic
 power script a work folder relative to the project, and sta, which runs inside that
