@@ -10,6 +10,9 @@ renable enable_source enable_in 1k
 xenable_buffer enable enable_in vdd 0 sg13g2_buf_1
 
 * channel master and V_L diode, carrying exactly the sink current
+* The mirror comes from its schematic, since the macro's cells hold it only
+* inside the drawn core.
+.include build/xschem/converter_mirror.spice
 ichannel source 0 0.51u
 xmirror vdd 0 vdd source vh vl vdd vdd 0 converter_mirror
 cwire_vh vh 0 15f

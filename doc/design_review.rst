@@ -132,10 +132,10 @@ Second review of the plan
      - risks wakeup
      - The drawn core's configuration must run both the slope and the wakeup benches on
        the extracted core, at every corner, at 0 and 100 °C.
-     - Drawn core. The core is drawn and its own configuration runs its start-up row on
-       the extracted core in CI. The slope and wakeup benches ran on the extracted core
-       only in a private configuration (slope at tt, wakeup at tt and slow), so the row
-       stays pending.
+     - ``code_slope`` and ``wakeup`` rows. The macro's configuration simulates the
+       extracted core in every bench, and CI runs the slope bench at every corner and the
+       wakeup bench at every corner at 0 and 100 °C on it. The core's own configuration
+       runs its start-up row on the extracted core as well.
    * - 14
      - Random noise of the rings, mirrors and op-amps is missing from the inaccuracy
        budget, and transient devices are silent.

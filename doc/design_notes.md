@@ -513,6 +513,15 @@ start-up on the extracted core takes at most 9.49 ms (slow, 0 °C) against 3.66 
 schematic. The extraction puts 857 fF of wiring on the core, 63 fF of it on V_E of the
 REF element.
 
+**Cause found (see Element length sweep and Current core): the schematic's wide single
+devices against the layout's narrow fingers.** The paragraph below records the first
+extracted runs, before the fix.
+
+**The ring linearity bench lost its mirror when the macro took the extracted core.** The
+cell list then held only current_core and ring_oscillator, so the bench's converter_mirror
+was unknown and its rows gave no value in the whole CI run of 6ed03f3. The deck now
+includes the mirror's schematic netlist itself; the bench ran at tt afterwards.
+
 **The extracted core sits at a lower operating point than its schematic.** At tt and
 27 °C the REF array top sits at 0.381 V against 0.416 V, and the master currents are
 468 and 630 nA against 511 and 688 nA, about 8.5 % less in both channels. V_E cancels
