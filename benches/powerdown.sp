@@ -22,6 +22,9 @@ xlogic vddd 0 en clk_ref clk_ptat analog_en window done
 .control
 set num_threads=1
 save v(en) v(done) v(window) i(vanalog) i(vlogic)
+
+* loosen reltol to 1e-3, as in the top bench
+option reltol=1e-3
 tran 2n 74u
 
 * check the conversions

@@ -102,7 +102,8 @@ takes 73 to 117 CPU s at 2 ns maximum step, with 5.5 Newton iterations a point a
 of points rejected at the sharp inverter outputs. A whole conversion therefore takes
 far longer than the 4 CPU minutes planned for the top bench. Looser tolerances
 (reltol of 1e-3, trtol of 20, a 5 ns step, more iterations a point) all stopped with
-"timestep too small" again, so the benches keep reltol at 1e-4 and a 2 ns step. The
+"timestep too small" again, so the benches kept reltol at 1e-4 and a 2 ns step (since
+rshunt, the whole-circuit runs take 1e-3; see CPU time of the whole-circuit run). The
 cause is open. Current-starved stages with smooth ramps are the likely cure, but they
 depart from the transmission-gate-loaded ring of the specification.
 
@@ -438,6 +439,45 @@ points against 170 for a REF period. The difference is the counter's CODE bits, 
 left the logic through 50 ps bridges on every PTAT edge. DONE and CODE load only the
 host's logic, so their bridges now have 1 ns edges. ANALOG_EN and WINDOW keep 50 ps,
 since they enter the analog blocks. The gain is expected to be about a tenth of the run.
+
+**The whole CI run of 6ed03f3 took 124 minutes, and CI stopped it at its limit of
+two hours.** On the extracted core the top runs took 2467 to 3224 CPU s, the power and
+power-down runs 2844 and 3326 CPU s, and the 60 trim samples 101 to 167 CPU s each. The
+benches start in the order of the specification's rows, so the power-down run started
+after the seven top runs and ended last. A 14 µs piece of the top run at tt (EN at 2 µs)
+was run in seven variants of its options, all with rshunt at 1e12 and gear unless named:
+
+| Options | CPU s | Time points | Rejected | f_PTAT / f_REF from 9 to 14 µs |
+|---|---|---|---|---|
+| reltol 1e-4 | 524 | 115,120 | 32 % | 1.235087 |
+| reltol 1e-4, KLU | stopped by hand at 480 s | | | |
+| reltol 1e-3 | 295 | 50,495 | 29 % | 1.234602 |
+| reltol 1e-3, KLU | 304 | 50,350 | 29 % | 1.234525 |
+| reltol 1e-3, trtol 20 | 308 | 50,495 | 29 % | 1.234602 |
+| reltol 1e-3, CODE left in the logic | 296 | 50,165 | 29 % | 1.234595 |
+| reltol 1e-3, trapezoidal | 242 | 33,913 | 30 % | 1.234447 |
+| reltol 2e-3 | 260 | 37,235 | 30 % | 1.233315 |
+| reltol 5e-3 | stopped with "timestep too small" at 7.6 µs | | | |
+
+At reltol 1e-3 both rings run about 0.1 % slower (f_REF 0.11 %, f_PTAT 0.15 %), and
+their ratio moves by 393 ppm. The run at 1e-3 ended at slow and fast at 0 and 100 °C too
+(223 to 308 CPU s for the same 14 µs). The whole-circuit benches (top, power and
+power-down) and the slope bench therefore take reltol 1e-3, because their figures are
+DONE times, mean currents, CODE against the same run's frequencies, and a code change of
+about 230 LSB. The supply bench takes 1e-3 only for its two runs that give the local
+slope. The supply pair at 27 °C, the wake-up bench (whose element kicks are fractions of
+a millivolt), the lock bench and the loop bench keep 1e-4. The trim's ring runs were
+tried at 1e-3 too, at tt without mismatch: the sample took 79 CPU s against 108, but
+f_PTAT / f_REF at 100 °C moved by 0.27 % and at 0 °C by 0.09 %, a difference that the
+two-point trim would not remove, so the trim keeps 1e-4. The KLU solver, a looser trtol
+and a CODE held inside the logic gave nothing, so the time goes into the devices' Newton
+iterations at the ring edges, about 4.8 a time point.
+
+With reltol 1e-3 the top bench at tt (signoff sim, extracted core) took 1626 to 1759 CPU s
+a run against 2741 to 2872 in the CI run of 6ed03f3. DONE came at 49.6 to 50.0 µs (before:
+49.55 to 49.98 µs), and the code errors were 0.02, 0.74 and 0.46 LSB at 27, 0 and 100 °C
+(before: 0.21, 0.10 and 0.10 LSB). The count over the window is an integer, so the error
+against the measured ratio lies anywhere between 0 and 1 LSB from run to run.
 
 ## Supply shift at slow
 
