@@ -20,9 +20,6 @@ set wr_singlescale
 set wr_vecnames
 save v(en) v(clk_ref) v(clk_ptat)
 
-* loosen reltol to 1e-3, which moves both rings by about 0.1 % alike
-option reltol=1e-3
-
 * run cold end
 option temp=0
 tran 2n 9u

@@ -21,8 +21,6 @@ set wr_vecnames
 save v(en) v(clk_ref) v(clk_ptat)
 
 * run 17 and 37 C at the corner supply for the local slope
-* The slope needs no better than 1 %, so these two runs take reltol 1e-3.
-option reltol=1e-3
 option temp=17
 tran 2n 9u
 wrdata supply_cold.txt v(en) v(clk_ref) v(clk_ptat)
@@ -31,7 +29,6 @@ tran 2n 9u
 wrdata supply_warm.txt v(en) v(clk_ref) v(clk_ptat)
 
 * run both supply ends at 27 C
-option reltol=1e-4
 option temp=27
 alter vsupply dc=1.08
 alter @ven[pulse] = [ 0 1.08 0.5u 1n 1n 1 2 ]

@@ -462,11 +462,10 @@ was run in seven variants of its options, all with rshunt at 1e12 and gear unles
 At reltol 1e-3 both rings run about 0.1 % slower (f_REF 0.11 %, f_PTAT 0.15 %), and
 their ratio moves by 393 ppm. The run at 1e-3 ended at slow and fast at 0 and 100 °C too
 (223 to 308 CPU s for the same 14 µs). The whole-circuit benches (top, power and
-power-down) and the slope bench therefore take reltol 1e-3, because their figures are
-DONE times, mean currents, CODE against the same run's frequencies, and a code change of
-about 230 LSB. The supply bench takes 1e-3 only for its two runs that give the local
-slope. The supply pair at 27 °C, the wake-up bench (whose element kicks are fractions of
-a millivolt), the lock bench and the loop bench keep 1e-4. The trim's ring runs were
+power-down) therefore take reltol 1e-3, because their figures are DONE times, mean
+currents and CODE against the same run's frequencies. The wake-up bench (whose element
+kicks are fractions of a millivolt), the supply bench, the lock bench and the loop bench
+keep 1e-4. The trim's ring runs were
 tried at 1e-3 too, at tt without mismatch: the sample took 79 CPU s against 108, but
 f_PTAT / f_REF at 100 °C moved by 0.27 % and at 0 °C by 0.09 %, a difference that the
 two-point trim would not remove, so the trim keeps 1e-4. The KLU solver, a looser trtol
@@ -478,6 +477,16 @@ a run against 2741 to 2872 in the CI run of 6ed03f3. DONE came at 49.6 to 50.0 �
 49.55 to 49.98 µs), and the code errors were 0.02, 0.74 and 0.46 LSB at 27, 0 and 100 °C
 (before: 0.21, 0.10 and 0.10 LSB). The count over the window is an integer, so the error
 against the measured ratio lies anywhere between 0 and 1 LSB from run to run.
+
+**The slope and supply benches stopped at reltol 1e-3.** In the whole CI run of c1783e6
+the slope bench, and the supply bench in its two runs for the local slope, also took
+reltol 1e-3. Every one of their six runs stopped with "timestep too small" at 2.8 to
+3.6 µs, naming vdd. These decks enable both rings together by EN, with no logic, and
+only the top deck had been tried at 1e-3 at every corner. Both benches are back at 1e-4,
+as in the run of 6ed03f3 where they ended. The rest of that run ended: 80 minutes on 8
+cores, the top runs at 1388 to 1861 CPU s, the power run at 1571 CPU s, the power-down
+run at about 1920 s, the lock runs at 1265 to 1339 s and the trim samples at 103 to
+165 CPU s. The power-down run starts after the seven top runs and ends last.
 
 ## Supply shift at slow
 
