@@ -32,7 +32,7 @@ trim at 25 and 85 °C maps CODE to temperature.
 ```
 
 The current core is drawn in Magic by one script, `layout/current_core.tcl`, from the kit's
-devices (136.4 by 164.9 µm). In the whole CI run of 6ed03f3, signoff's figures for it are
+devices (136.4 by 164.9 µm). In the whole CI run of 2648543, signoff's figures for it are
 22,504 µm² of area and 834.9 fF of extracted wiring. The two elements share interleaved
 rows with one centroid, the op-amps' input pairs and loads and the converter mirrors are
 drawn in common centroid with dummies, and both arrays are parallel strips with a dummy at
@@ -49,34 +49,31 @@ rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it
 
 ## Results
 
-Unless a row says otherwise, each figure comes from the whole CI run (`.ci/run` on a clean
-clone, empty HOME) of commit 6ed03f3, which took 124 minutes on 8 cores and ended SIGNOFF
-PASS for current_core and SIGNOFF OPEN for dahrin. Every row of the macro is judged with
-the core extracted from its layout and the rings as schematics ("extracted" below). After
-that run the ring linearity bench was given its own copy of the converter mirror, which
-the macro's cell list no longer holds; in the CI run its rows gave no value, and the
-figures below come from the bench run at tt afterwards. Corners are those of the
+Each figure comes from the whole CI run (`.ci/run` on a clean clone, empty HOME) of
+commit 2648543, which took 88 minutes on 8 cores and ended SIGNOFF PASS for current_core
+and SIGNOFF OPEN for dahrin. Every row of the macro is judged with the core extracted
+from its layout and the rings as schematics ("extracted" below). Corners are those of the
 specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast
 (ff, 1.32 V, bcs), at the temperatures that each row asks for. Rows that are unmet stand
 on the pending list (`signoff/pending`) with their reasons.
 
 | Row | Limit | Result | Source | Margin | State |
 |---|---|---|---|---|---|
-| function_typical | at most 2 LSB | 0.21 LSB, tt, 27 °C | extracted | 1.79 LSB | met |
-| function | at most 2 LSB | 0.0003 to 0.77 LSB, every corner at 0 and 100 °C | extracted | 1.23 LSB | met |
-| conversion_time | at most 60 µs | 49.6 to 56.7 µs (worst at fast, 100 °C) | extracted | 3.3 µs | met |
+| function_typical | at most 2 LSB | 0.021 LSB, tt, 27 °C | extracted | 1.98 LSB | met |
+| function | at most 2 LSB | 0.034 to 0.74 LSB, every corner at 0 and 100 °C | extracted | 1.26 LSB | met |
+| conversion_time | at most 60 µs | 49.6 to 56.9 µs (worst at fast, 100 °C) | extracted | 3.1 µs | met |
 | code_slope | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | extracted | 0.86 LSB/°C | met |
 | supply_shift | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast) | extracted | | unmet |
 | wakeup | at most 20 µs | 3.18 to 6.55 µs, every corner at 0 and 100 °C | extracted | 13.5 µs | met |
-| supply_current | at most 20 µA | 17.78 µA, tt, 27 °C | extracted | 2.22 µA | met |
-| energy (stretch) | at most 1 nJ | 1.058 nJ, tt, 27 °C | extracted | | missed, gates nothing |
+| supply_current | at most 20 µA | 17.79 µA, tt, 27 °C | extracted | 2.21 µA | met |
+| energy (stretch) | at most 1 nJ | 1.059 nJ, tt, 27 °C | extracted | | missed, gates nothing |
 | powerdown_current | at most 1 µA | 0.259 µA, fast, 100 °C | extracted | 0.741 µA | met |
 | logic_leakage (reported) | none | 0.0231 µA (fast Liberty at 1.32 V and −40 °C, the one the kit gives) | Liberty | | reported |
 | loop_ref_phase_margin | at least 45° | 66.8 to 71.3° | extracted | 21.8° | met |
 | loop_ptat_phase_margin | at least 45° | 70.6 to 75.7° | extracted | 25.6° | met |
 | startup_elements, startup_currents | at most 50 ms | 0.011 to 9.45 ms (worst at slow, 0 °C) | extracted | 40.5 ms | met |
-| ring_b_share (own) | within ±1 % | 26.3 to 26.4 % at tt (bench run after CI) | schematic ring | | unmet |
-| ring_ratio_change (own) | within ±0.05 % | 4.38 to 4.66 % at tt (bench run after CI) | schematic ring | | unmet |
+| ring_b_share (own) | within ±1 % | 17.2 to 31.9 %, every corner at 0 and 100 °C | schematic ring | | unmet |
+| ring_ratio_change (own) | within ±0.05 % | 1.0 to 4.7 %, every corner at 0 and 100 °C | schematic ring | | unmet |
 | ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.701 to 2.058; 15 samples low, 3 high | extracted | | unmet |
 | lock_pull (own) | at most 20 % | 80.5 % (tt), 14.2 % (slow), 25.1 % (fast) | extracted | | unmet |
 | current_core DRC, LVS (own configuration) | clean, match | no violation; 97 devices and 7 ports match | layout | | met |
@@ -86,9 +83,11 @@ on the pending list (`signoff/pending`) with their reasons.
 
 Before this run the element and the mirrors were drawn as fingers in their schematics
 too: the first extracted core ran 8.5 % below its schematic, and a conversion at tt took
-55.4 µs (design notes, Element length sweep and Current core). The whole-circuit top runs
-took 2467 to 3224 CPU seconds each, over the 40 CPU minutes planned. The planted circuit
-fault, the op-amp's Miller capacitor drawn at a quarter of its side in layout and
+55.4 µs (design notes, Element length sweep and Current core). The whole-circuit runs
+(top, power and power-down) take reltol 1e-3, which made a top run 1.6 times cheaper
+(design notes, CPU time of the whole-circuit run). In this run the top runs took 1497 to
+1988 CPU seconds each, under the 40 CPU minutes planned, but the whole CI took 88 minutes
+against the 75 planned. The planted circuit fault, the op-amp's Miller capacitor drawn at a quarter of its side in layout and
 schematic alike, is caught by the reference loop's phase margin row on the extracted
 core, and the planted layout fault, one quarter-copy finger of a converter mirror strapped
 to the bias copy's track, by LVS in the core's own configuration.

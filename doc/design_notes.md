@@ -487,6 +487,9 @@ as in the run of 6ed03f3 where they ended. The rest of that run ended: 80 minute
 cores, the top runs at 1388 to 1861 CPU s, the power run at 1571 CPU s, the power-down
 run at about 1920 s, the lock runs at 1265 to 1339 s and the trim samples at 103 to
 165 CPU s. The power-down run starts after the seven top runs and ends last.
+With the slope and supply benches back at 1e-4, the whole CI run of 2648543 ended in 88
+minutes, with every run under 40 CPU minutes (top 1497 to 1988 CPU s, power 1703 CPU s,
+power-down about 2010 s).
 
 ## Supply shift at slow
 
