@@ -87,10 +87,11 @@ too: the first extracted core ran 8.5 % below its schematic, and a conversion at
 (top, power and power-down) take reltol 1e-3, which made a top run 1.6 times cheaper
 (design notes, CPU time of the whole-circuit run). In this run the top runs took 1497 to
 1988 CPU seconds each, under the 40 CPU minutes planned, but the whole CI took 88 minutes
-against the 75 planned. The planted circuit fault, the op-amp's Miller capacitor drawn at a quarter of its side in layout and
-schematic alike, is caught by the reference loop's phase margin row on the extracted
-core, and the planted layout fault, one quarter-copy finger of a converter mirror strapped
-to the bias copy's track, by LVS in the core's own configuration.
+against the 75 planned. The planted circuit fault, the op-amp's Miller capacitor drawn at
+a quarter of its side in layout and schematic alike, is caught by the reference loop's
+phase margin row on the extracted core, and the planted layout fault, one quarter-copy
+finger of a converter mirror strapped to the bias copy's track, by LVS in the core's own
+configuration.
 
 ## Commands
 
