@@ -23,8 +23,9 @@ set wr_vecnames
 save v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog) i(vlogic)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+
 * loosen reltol to 1e-3 for the whole-circuit run
-* It takes 44 % less CPU, and moves both rings by about 0.1 % alike, which the
+* It takes about 40 % less CPU, and moves both rings by about 0.1 % alike, which the
 * code error against this run's own frequencies does not see.
 option reltol=1e-3
 

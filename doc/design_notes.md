@@ -445,7 +445,7 @@ two hours.** On the extracted core the top runs took 2467 to 3224 CPU s, the pow
 power-down runs 2844 and 3326 CPU s, and the 60 trim samples 101 to 167 CPU s each. The
 benches start in the order of the specification's rows, so the power-down run started
 after the seven top runs and ended last. A 14 µs piece of the top run at tt (EN at 2 µs)
-was run in seven variants of its options, all with rshunt at 1e12 and gear unless named:
+was run in nine variants of its options, all with rshunt at 1e12 and gear unless named:
 
 | Options | CPU s | Time points | Rejected | f_PTAT / f_REF from 9 to 14 µs |
 |---|---|---|---|---|
@@ -465,10 +465,9 @@ their ratio moves by 393 ppm. The run at 1e-3 ended at slow and fast at 0 and 10
 power-down) therefore take reltol 1e-3, because their figures are DONE times, mean
 currents and CODE against the same run's frequencies. The wake-up bench (whose element
 kicks are fractions of a millivolt), the supply bench, the lock bench and the loop bench
-keep 1e-4. The trim's ring runs were
-tried at 1e-3 too, at tt without mismatch: the sample took 79 CPU s against 108, but
-f_PTAT / f_REF at 100 °C moved by 0.27 % and at 0 °C by 0.09 %, a difference that the
-two-point trim would not remove, so the trim keeps 1e-4. The KLU solver, a looser trtol
+keep 1e-4. The trim's ring runs were tried at 1e-3 too, at tt without mismatch: the
+sample took 79 CPU s against 108, but f_PTAT / f_REF at 100 °C moved by 0.27 % and at
+0 °C by 0.09 %, a difference that the two-point trim would not remove, so the trim keeps 1e-4. The KLU solver, a looser trtol
 and a CODE held inside the logic gave nothing, so the time goes into the devices' Newton
 iterations at the ring edges, about 4.8 a time point.
 
@@ -487,6 +486,7 @@ as in the run of 6ed03f3 where they ended. The rest of that run ended: 80 minute
 cores, the top runs at 1388 to 1861 CPU s, the power run at 1571 CPU s, the power-down
 run at about 1920 s, the lock runs at 1265 to 1339 s and the trim samples at 103 to
 165 CPU s. The power-down run starts after the seven top runs and ends last.
+
 With the slope and supply benches back at 1e-4, the whole CI run of 2648543 ended in 88
 minutes, with every run under 40 CPU minutes (top 1497 to 1988 CPU s, power 1703 CPU s,
 power-down about 2010 s).
