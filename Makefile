@@ -4,6 +4,12 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
+# use the project's virtual environment where it exists
+VENV := $(CURDIR)/build/venv
+ifneq ($(wildcard $(VENV)/bin/python3),)
+export PATH := $(VENV)/bin:$(PATH)
+endif
+
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := sense_element opamp rppd_array rhigh_array converter_mirror bias_startup ring_oscillator
 NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)

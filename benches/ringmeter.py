@@ -8,6 +8,10 @@ import sys
 CODE_BITS = 12
 WINDOW_PERIODS = 1024
 
+# Skip the edges of DONE and EN before averaging the held currents
+HOLD_SKIP = 0.5e-6
+OFF_SKIP = 1e-6
+
 
 class MeasureError(Exception):
     pass
@@ -169,12 +173,19 @@ def supply(folder, settle):
 
 
 def top(folder):
+    """Conversion figures, and the currents held after DONE and after EN falls.
+
+    CODE is read 0.1 us before EN falls, since EN low clears it.
+    """
     data = load_wrdata(os.path.join(folder, "top.txt"))
     time = column(data, "time")
     enable = column(data, "v(en)")
     level = midpoint(enable)
     start = first_crossing(time, enable, level)
     done = first_crossing(time, column(data, "v(done)"), level, after=start)
+    fall = first_crossing(time, enable, level, rising=False, after=done)
+    if fall - done < HOLD_SKIP + 0.5e-6 or time[-1] - fall < OFF_SKIP + 0.5e-6:
+        raise MeasureError("the record holds too little after DONE or after EN falls")
     window = column(data, "v(window)")
     opened = first_crossing(time, window, level, after=start)
     closed = first_crossing(time, window, level, rising=False, after=opened)
@@ -182,10 +193,10 @@ def top(folder):
     ptat = column(data, "v(clk_ptat)")
     f_ref = mean_frequency(crossings(time, reference, level), opened, closed)
     f_ptat = mean_frequency(crossings(time, ptat, level), opened, closed, skip=2)
-    bits = [column(data, f"v(code{index})")[-1] for index in range(CODE_BITS)]
-    code = decode(bits, level)
+    held = max(index for index, moment in enumerate(time) if moment <= fall - 0.1e-6)
+    code = decode([column(data, f"v(code{index})")[held] for index in range(CODE_BITS)], level)
     expected = WINDOW_PERIODS * f_ptat / f_ref
-    supply_current = -mean_between(time, column(data, "i(vanalog)"), start, done)
+    analog = column(data, "i(vanalog)")
     return {
         "t_done_us": (done - start) * 1e6,
         "code_error_lsb": abs(code - expected),
@@ -193,7 +204,9 @@ def top(folder):
         "code_expected": expected,
         "f_ref_mhz": f_ref * 1e-6,
         "f_ptat_mhz": f_ptat * 1e-6,
-        "i_analog_ua": supply_current * 1e6,
+        "i_analog_ua": -mean_between(time, analog, start, done) * 1e6,
+        "i_done_ua": -mean_between(time, analog, done + HOLD_SKIP, fall) * 1e6,
+        "i_off_ua": -mean_between(time, analog, fall + OFF_SKIP, time[-1]) * 1e6,
     }
 
 

@@ -29,9 +29,18 @@ save v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog) i(vlogic)
 * code error against this run's own frequencies does not see.
 option reltol=1e-3
 
-* stop once DONE has risen, since nothing moves after it
+* run to DONE, then drop EN 2 us later and hold 3 us more
+* The rings stop at DONE, so the held part costs little. EN's fall is set
+* from DONE's time, because DONE moves with the corner.
 stop when v(done) gt 1.0
 tran 2n 77u
+let en_high = @ven[pulse][1]
+let en_width = time[length(time) - 1]
+alter @ven[pulse] = [ 0 $&en_high 2u 1n 1n $&en_width 1 ]
+delete all
+let t_end = time[length(time) - 1] + 5e-6
+stop when time > $&t_end
+resume
 
 * write waveforms for the figures
 wrdata top.txt v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog)

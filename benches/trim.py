@@ -10,7 +10,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(1, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import dahrin_trim  # noqa: E402
 import extracted  # noqa: E402
+import model_fit  # noqa: E402
 import ringmeter  # noqa: E402
 from ringmeter import MeasureError  # noqa: E402
 
@@ -18,15 +21,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 SWEEP_C = (0.0, 100.0, 5.0)
 COLD_C, MIDDLE_C, HOT_C = 0.0, 50.0, 100.0
-LEVELS = (0.75, 1.0, 1.3)
+SUPPLIES = model_fit.SUPPLIES
+LEVELS = (0.85, 1.15)
+SUPPLY_LEVEL = 1.0
 ENABLE_AT = 20e-9
 
-# Skip the first 0.3 us of each ring run, while the ring's local bias settles
-# by a few hundred ppm. The record runs to 1 us, so that a ring near 16 MHz
-# (the fast corner's reference ring at the low level) still puts about ten
-# edges in the window. A sample takes 1 to 2.2 CPU minutes.
-SETTLE = 0.3e-6
-STOP = 1.0e-6
+# Skip the first 0.25 us of each ring run, while the ring's local bias
+# settles by a few hundred ppm. The record runs to 0.65 us, so that a ring
+# near 18 MHz (the fast corner's reference ring at the low level) still puts
+# seven edges in the window. Each ring runs alone, at two levels at the corner
+# supply, where a and b of its period are fitted and the ratio figures are
+# read, and at the middle level at each other supply. Both rings together
+# took twice as long as one alone, and a sample near 2 CPU minutes leaves room
+# for no more runs.
+SETTLE = 0.25e-6
+STOP = 0.65e-6
 
 # Hold the step to 0.5 ns. At 2 ns the period wandered by 46 ps rms and the
 # mean frequency read 0.8 % low, and the run took longer.
@@ -34,22 +43,41 @@ MAX_STEP = 0.5e-9
 MINIMUM_EDGES = 5
 LEVEL_TOLERANCE = 0.02
 
+# Wake with both rings stopped, to the end of the slowest window
+WAKE_AT = 1e-6
+WAKE_STOP = 61e-6
+WAKE_STEP = 50e-9
+
+# Noise at each ring's local bias, from 1 Hz to 100 MHz
+NOISE_NODES = {"vh": "vh_ring", "vl": "vl_ring"}
+NOISE_SWEEP = "dec 10 1 100meg"
+
+# Insertions and readings of the trim
+INSERTIONS_C = (25.0, 85.0)
+INSERTION_CONVERSIONS = 8
+TRIM_SUPPLY = 1.2
+READINGS_C = tuple(float(value) for value in range(0, 101, 5))
+
 # Reach the array tops and master diodes by their hierarchical names. A wrong
 # top name leaves the injection on a node of its own, which the level check
 # catches, and a wrong device name stops ngspice. In an extracted core the
 # master is its fingers, found by their connection, and its current is their sum.
 CORE = "xdut.xcore"
 CHANNELS = {
-    "ref": {"top": f"{CORE}.top_ref", "high": "VH_REF", "clock": "v(clk_ref)", "master": "ref_master"},
-    "ptat": {"top": f"{CORE}.top_ptat", "high": "VH_PTAT", "clock": "v(clk_ptat)", "master": "ptat_master"},
+    "ref": {"top": f"{CORE}.top_ref", "high": "VH_REF", "clock": "v(clk_ref)", "master": "ref_master",
+            "ring": "xdut.xring_ref"},
+    "ptat": {"top": f"{CORE}.top_ptat", "high": "VH_PTAT", "clock": "v(clk_ptat)", "master": "ptat_master",
+             "ring": "xdut.xring_ptat"},
 }
 HIERARCHICAL_MASTER = {
     "ref": f"@n.{CORE}.xref_mirror.xmmaster.nsg13_lv_pmos[ids]",
     "ptat": f"@n.{CORE}.xptat_mirror.xmmaster.nsg13_lv_pmos[ids]",
 }
-SWEEP_FILE = "trim_sweep.txt"
+WAKE_FILE = "trim_wake.txt"
+READINGS_FILE = "trim_readings.txt"
+READINGS_QUIET_FILE = "trim_readings_quiet.txt"
 
-DECK = """Dahrin mismatch set of one sample
+DECK = """Dahrin block runs of one sample
 .include {header}
 .include {netlist}
 {own_core}
@@ -57,11 +85,11 @@ DECK = """Dahrin mismatch set of one sample
 .option rshunt=1e12
 
 * supply
-vsupply supply 0 {vdd}
+vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 10
 
 * enables
-ven en_source 0 {vdd}
+ven en_source 0 dc {vdd} pulse({vdd} {vdd} 0 1n 1n 1 2)
 ren en_source en_in 1k
 xen_buffer analog_en en_in vdd 0 sg13g2_buf_1
 vref_source ref_source 0 pulse(0 {vdd} {enable_at} 1n 1n 1 2)
@@ -84,14 +112,9 @@ iinject_ptat {ptat_top} 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {clocks} {probes}
-
-* sweep the temperature with both rings stopped
-dc temp {sweep}
-{let_masters}
-wrdata {sweep_file} {masters}
-
-* read each channel at the middle temperature and at the corner
+save v(analog_en) {clocks} {probes}
+{sweeps}
+* read each channel at the middle temperature
 * Keep the currents in variables, since a vector lives only in the plot of
 * the analysis that made it.
 option temp={middle}
@@ -101,17 +124,53 @@ set ref_middle = $&current
 let current = {ptat_master}
 set ptat_middle = $&current
 option temp={temp}
+{levels}
+* wake both channels, rings stopped
+{supply_here}
+alter iinject_ref dc = 0
+alter iinject_ptat dc = 0
+alter @vref_source[pulse] = [ 0 0 {enable_at} 1n 1n 1 2 ]
+alter @vptat_source[pulse] = [ 0 0 {enable_at} 1n 1n 1 2 ]
+alter @ven[pulse] = [ 0 {vdd} {wake_at} 1n 1n 1 2 ]
+tran {wake_step} {wake_stop} 0 {wake_step}
+{let_masters}
+wrdata {wake_file} v(analog_en) {masters}
+
+* noise of each ring's local bias, rings stopped
+* A noise analysis saves nothing under a save list, so it comes last, after
+* save all.
+save all
+{noise}
+.endc
+.end
+"""
+
+SUPPLY = """
+* set the supply to {supply} V
+alter vsupply dc = {supply}
+alter ven dc = {supply}
+alter @ven[pulse] = [ {supply} {supply} 0 1n 1n 1 2 ]
+"""
+
+SWEEP = """
+* sweep the temperature at {supply} V with both rings stopped
+dc temp {sweep}
+{let_masters}
+wrdata {sweep_file} {masters}
+"""
+
+LEVEL = """
+* read both masters at {supply} V with no injection
+alter iinject_ref dc = 0
+alter iinject_ptat dc = 0
 op
 let current = {ref_master}
 set ref_here = $&current
 let current = {ptat_master}
 set ptat_here = $&current
-{levels}
-.endc
-.end
 """
 
-LEVEL = """
+INJECT = """
 * set each master to {factor} times its middle current
 let inject_ref = {factor} * $ref_middle - $ref_here
 let inject_ptat = {factor} * $ptat_middle - $ptat_here
@@ -121,16 +180,35 @@ alter iinject_ptat dc = $&inject_ptat
 
 RUN = """
 * run the {ring} ring alone
-alter @v{ring}_source[pulse] = [ 0 {vdd} {enable_at} 1n 1n 1 2 ]
+alter @v{ring}_source[pulse] = [ 0 {supply} {enable_at} 1n 1n 1 2 ]
 alter @v{other}_source[pulse] = [ 0 0 {enable_at} 1n 1n 1 2 ]
 tran {step} {stop}
 {let_masters}
 wrdata {data} {clock} {masters}
 """
 
+NOISE = """
+* noise at {node}
+noise v({node}) vsupply {sweep}
+setplot previous
+wrdata {data} onoise_spectrum
+"""
 
-def run_file(ring, index):
-    return f"trim_{ring}_{index + 1}.txt"
+
+def sweep_file(supply):
+    return f"trim_sweep_{model_fit.supply_tag(supply)}.txt"
+
+
+def run_file(ring, supply, index):
+    return f"trim_{ring}_{model_fit.supply_tag(supply)}_{index + 1}.txt"
+
+
+def supply_levels(supply, vdd):
+    return LEVELS if abs(supply - vdd) < 1e-6 else (SUPPLY_LEVEL,)
+
+
+def noise_file(ring, node):
+    return f"trim_noise_{ring}_{node}.txt"
 
 
 def environment(name):
@@ -215,10 +293,10 @@ def master_expressions(cells_text, own_core=os.path.join(ROOT, "spice", "current
 def write_deck(folder, header, netlist, vdd, temperature):
     # A current source on the top of each array moves that channel's master
     # current, since the op-amp holds the array at V_E and the follower carries
-    # the array current plus the source's. The sweep and every ring run share one
-    # netlist and one ngspice run, so every device keeps one mismatch draw
-    # throughout. The rings run one at a time, because together they pulled each
-    # other's period by several hundred ppm over each beat.
+    # the array current plus the source's. Every analysis shares one netlist
+    # and one ngspice run, so every device keeps one mismatch draw throughout.
+    # At the corner supply the rings run one at a time, because together they
+    # pulled each other's period by several hundred ppm over each beat.
     with open(os.path.join(ROOT, "spice", "dahrin_analog.spice")) as handle:
         analog_text = handle.read()
     with open(netlist) as handle:
@@ -240,21 +318,43 @@ def write_deck(folder, header, netlist, vdd, temperature):
     clocks = " ".join(channel["clock"] for channel in CHANNELS.values())
     masters = " ".join(channel["master"] for channel in CHANNELS.values())
     probes = " ".join(probe for ring in CHANNELS for probe in expressions[ring][1])
+    probes += " " + " ".join(f"v({channel['ring']}.{node})" for channel in CHANNELS.values()
+                             for node in NOISE_NODES.values())
     let_masters = "\n".join(f"let {CHANNELS[ring]['master']} = {expressions[ring][0]}" for ring in CHANNELS)
+    master_values = {"ref_master": expressions["ref"][0], "ptat_master": expressions["ptat"][0]}
+
+    # sweep the temperature at each supply
+    sweeps = ""
+    for supply in SUPPLIES:
+        sweeps += SUPPLY.format(supply=supply)
+        sweeps += SWEEP.format(supply=supply, sweep=" ".join(f"{value:g}" for value in SWEEP_C),
+                               let_masters=let_masters, sweep_file=sweep_file(supply), masters=masters)
+    sweeps += SUPPLY.format(supply=model_fit.NOMINAL_V)
+
+    # run each ring alone at its levels
     levels = ""
-    for index, factor in enumerate(LEVELS):
-        levels += LEVEL.format(factor=factor)
-        for ring, other in (("ref", "ptat"), ("ptat", "ref")):
-            levels += RUN.format(ring=ring, other=other, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
-                                 step=f"{MAX_STEP:g}", stop=f"{STOP:g}", data=run_file(ring, index),
-                                 clock=CHANNELS[ring]["clock"], masters=masters,
-                                 let_masters=let_masters)
+    for supply in SUPPLIES:
+        levels += SUPPLY.format(supply=supply) + LEVEL.format(supply=supply, **master_values)
+        for index, factor in enumerate(supply_levels(supply, vdd)):
+            levels += INJECT.format(factor=factor)
+            for ring, other in (("ref", "ptat"), ("ptat", "ref")):
+                levels += RUN.format(ring=ring, other=other, supply=supply, enable_at=f"{ENABLE_AT:g}",
+                                     step=f"{MAX_STEP:g}", stop=f"{STOP:g}", data=run_file(ring, supply, index),
+                                     clock=CHANNELS[ring]["clock"], masters=masters, let_masters=let_masters)
+
+    # write each noise spectrum after the wake, which left the rings stopped
+    noise = ""
+    for ring, channel in CHANNELS.items():
+        for node, name in NOISE_NODES.items():
+            noise += NOISE.format(node=f"{channel['ring']}.{name}", sweep=NOISE_SWEEP, data=noise_file(ring, node))
+
     text = DECK.format(
         header=header, netlist=netlist, own_core=own_core, analog=analog, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
         instance=instance, ref_top=CHANNELS["ref"]["top"], ptat_top=CHANNELS["ptat"]["top"],
-        clocks=clocks, probes=probes, let_masters=let_masters, masters=masters, sweep=" ".join(f"{value:g}" for value in SWEEP_C),
-        sweep_file=SWEEP_FILE, middle=f"{MIDDLE_C:g}", temp=f"{temperature:g}",
-        ref_master=expressions["ref"][0], ptat_master=expressions["ptat"][0], levels=levels)
+        clocks=clocks, probes=probes, let_masters=let_masters, masters=masters, sweeps=sweeps,
+        middle=f"{MIDDLE_C:g}", temp=f"{temperature:g}", levels=levels, noise=noise,
+        supply_here=SUPPLY.format(supply=vdd), wake_at=f"{WAKE_AT:g}", wake_stop=f"{WAKE_STOP:g}",
+        wake_step=f"{WAKE_STEP:g}", wake_file=WAKE_FILE, **master_values)
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -315,24 +415,6 @@ def ring_frequency(time, clock, start):
     return mean_frequency(edges)
 
 
-def interpolate(currents, frequencies, current):
-    """Frequency at a current from the parabola through three measured points."""
-    currents = np.asarray(currents, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if currents.shape != (3,) or frequencies.shape != (3,):
-        raise MeasureError("a ring curve needs exactly three points")
-    if len(set(currents.tolist())) != 3:
-        raise MeasureError("two points of a ring curve share one current")
-    if not currents.min() <= current <= currents.max():
-        raise MeasureError(f"{current:.4g} A lies outside the curve's {currents.min():.4g} to {currents.max():.4g} A")
-    result = 0.0
-    for index in range(3):
-        others = [other for other in range(3) if other != index]
-        weight = np.prod([(current - currents[other]) / (currents[index] - currents[other]) for other in others])
-        result += weight * frequencies[index]
-    return float(result)
-
-
 def first_order_ppm(temperatures, values):
     """Least-squares slope over the mean, in ppm/K."""
     temperatures = np.asarray(temperatures, dtype=float)
@@ -354,24 +436,28 @@ def current_at(temperatures, currents, temperature):
     return float(currents[matches[0]])
 
 
-def read_sweep(folder):
-    table = load_table(os.path.join(folder, SWEEP_FILE), "temp-sweep")
+def read_sweep(folder, supply):
+    name = sweep_file(supply)
+    table = load_table(os.path.join(folder, name), "temp-sweep")
     temperatures = table["temp-sweep"]
     expected = np.arange(SWEEP_C[0], SWEEP_C[1] + SWEEP_C[2] / 2, SWEEP_C[2])
     if temperatures.shape != expected.shape or not np.allclose(temperatures, expected, atol=1e-6):
-        raise MeasureError(f"{SWEEP_FILE}: the sweep does not run from {SWEEP_C[0]:g} to {SWEEP_C[1]:g} C")
+        raise MeasureError(f"{name}: the sweep does not run from {SWEEP_C[0]:g} to {SWEEP_C[1]:g} C")
     currents = {}
-    for name, channel in CHANNELS.items():
+    for ring, channel in CHANNELS.items():
         values = column(table, channel["master"])
         if not np.all(values > 0):
-            raise MeasureError(f"{SWEEP_FILE}: the {name} master current is not positive everywhere")
-        currents[name] = values
+            raise MeasureError(f"{name}: the {ring} master current is not positive everywhere")
+        currents[ring] = values
     return temperatures, currents
 
 
-def read_run(folder, ring, index):
-    """Master current at the operating point and mean frequency of one ring run."""
-    name = run_file(ring, index)
+def read_run(folder, ring, supply, index):
+    """Master current, mean frequency and first-edge phase of one ring run.
+
+    The phase is the time from the enable to the first rising edge, in periods.
+    """
+    name = run_file(ring, supply, index)
     table = load_table(os.path.join(folder, name), "time")
     time = table["time"]
     if time[-1] < STOP * (1 - 1e-6):
@@ -379,37 +465,103 @@ def read_run(folder, ring, index):
     current = float(column(table, CHANNELS[ring]["master"])[0])
     if not current > 0:
         raise MeasureError(f"{name}: the {ring} master current is not positive")
-    return current, ring_frequency(time, column(table, CHANNELS[ring]["clock"]), ENABLE_AT + SETTLE)
+    clock = column(table, CHANNELS[ring]["clock"])
+    frequency = ring_frequency(time, clock, ENABLE_AT + SETTLE)
+    first = ringmeter.first_crossing(list(time), list(clock), 0.5 * (np.max(clock) + np.min(clock)), after=ENABLE_AT)
+    return current, frequency, (first - ENABLE_AT) * frequency
 
 
-def ring_curves(folder, middle_currents):
-    """Each channel's (currents, frequencies), checked against the levels asked for."""
-    curves = {}
-    for ring in CHANNELS:
-        currents, frequencies = [], []
-        for index, factor in enumerate(LEVELS):
-            current, frequency = read_run(folder, ring, index)
-            wanted = factor * middle_currents[ring]
-            if abs(current / wanted - 1) > LEVEL_TOLERANCE:
-                raise MeasureError(f"{run_file(ring, index)}: the {ring} master carries {current:.4g} A "
-                                   f"against {wanted:.4g} A, so the injection missed the array top")
-            currents.append(current)
-            frequencies.append(frequency)
-        curves[ring] = (currents, frequencies)
-    return curves
+def ring_points(folder, ring, supply, middle, levels):
+    """Currents, frequencies and first-edge phases of one ring at one supply."""
+    currents, frequencies, phases = [], [], []
+    for index, factor in enumerate(levels):
+        current, frequency, phase = read_run(folder, ring, supply, index)
+        wanted = factor * middle
+        if abs(current / wanted - 1) > LEVEL_TOLERANCE:
+            raise MeasureError(f"{run_file(ring, supply, index)}: the {ring} master carries {current:.4g} A "
+                               f"against {wanted:.4g} A, so the injection missed the array top")
+        currents.append(current)
+        frequencies.append(frequency)
+        phases.append(phase)
+    return currents, frequencies, phases
 
 
-def figures(temperatures, currents, curves):
-    """Ratios, I_REF flatness and ring gain ratio of one sample."""
-    def frequency(name, temperature):
-        current = current_at(temperatures, currents[name], temperature)
-        return interpolate(*curves[name], current), current
+def read_noise(folder, ring, node):
+    table = load_table(os.path.join(folder, noise_file(ring, node)), "frequency")
+    return table["frequency"], column(table, "onoise_spectrum")
 
-    ratio = {}
-    for temperature in (COLD_C, HOT_C):
-        ratio[temperature] = frequency("ptat", temperature)[0] / frequency("ref", temperature)[0]
-    f_ref, i_ref = frequency("ref", MIDDLE_C)
-    f_ptat, i_ptat = frequency("ptat", MIDDLE_C)
+
+def read_wake(folder):
+    """Time, enable rise and each master current of the wake run."""
+    table = load_table(os.path.join(folder, WAKE_FILE), "time")
+    time = table["time"]
+    if time[-1] < WAKE_STOP * (1 - 1e-6):
+        raise MeasureError(f"{WAKE_FILE}: the run ended at {time[-1]:.4g} s, before {WAKE_STOP:.4g} s")
+    enable = column(table, "v(analog_en)")
+    rise = ringmeter.first_crossing(list(time), list(enable), 0.5 * (np.max(enable) + np.min(enable)))
+    return time, rise, {ring: column(table, channel["master"]) for ring, channel in CHANNELS.items()}
+
+
+def parameters(folder, vdd, temperature, seed):
+    """Model parameters of one sample from its block runs."""
+    try:
+        sweeps = {supply: read_sweep(folder, supply) for supply in SUPPLIES}
+        temperatures = sweeps[model_fit.NOMINAL_V][0]
+        result = {"seed": seed}
+        middle = {}
+        for ring in CHANNELS:
+            nominal = sweeps[model_fit.NOMINAL_V][1][ring]
+            for name, value in model_fit.current_fit(temperatures, nominal).items():
+                result[f"{ring}_{name}"] = value
+            result[f"{ring}_s1"] = model_fit.supply_fit({supply: sweeps[supply][1][ring] for supply in SUPPLIES})
+            middle[ring] = current_at(temperatures, nominal, MIDDLE_C)
+
+        # fit each ring's period at the corner supply, and b at the others
+        # a follows the supply in proportion, as the charge a stage moves does,
+        # and b takes the rest of the period at the middle level.
+        phases = {}
+        corner = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
+        if abs(corner - vdd) > 1e-6:
+            raise MeasureError(f"the corner supply {vdd:g} V is not among the ring runs")
+        for ring in CHANNELS:
+            currents, frequencies, ring_phases = ring_points(folder, ring, corner, middle[ring], LEVELS)
+            a, b = model_fit.ring_fit(currents, frequencies)
+            phases[ring] = float(np.mean(ring_phases))
+            for supply in SUPPLIES:
+                tag = model_fit.supply_tag(supply)
+                if supply == corner:
+                    result[f"{ring}_a_{tag}"], result[f"{ring}_b_{tag}"] = a, b
+                    continue
+                (current,), (frequency,), _ = ring_points(folder, ring, supply, middle[ring], (SUPPLY_LEVEL,))
+                result[f"{ring}_a_{tag}"] = a * supply / corner
+                result[f"{ring}_b_{tag}"] = 1 / frequency - result[f"{ring}_a_{tag}"] / current
+
+        # fit the wake of each channel
+        time, rise, currents = read_wake(folder)
+        for ring in CHANNELS:
+            result[f"{ring}_wake_error"], result[f"{ring}_wake_tau"] = model_fit.wake_fit(time, currents[ring], rise)
+        f_ref = 1 / model_fit.period(result, "ref", model_fit.channel_current(result, "ref", MIDDLE_C, vdd), vdd)
+        result["ref_start_delay"] = model_fit.start_delay(time, currents["ref"], rise) + phases["ref"] / f_ref
+        result["ptat_start_fraction"] = phases["ptat"] % 1.0
+
+        # estimate the noise over one window
+        window = model_fit.WINDOW_PERIODS / f_ref
+        for ring in CHANNELS:
+            voltages = [model_fit.window_noise(*read_noise(folder, ring, node), window) for node in NOISE_NODES]
+            result[f"{ring}_noise_sigma"] = model_fit.relative_current_noise(float(np.hypot(*voltages)), temperature)
+    except model_fit.FitError as error:
+        raise MeasureError(str(error)) from error
+    return result
+
+
+def figures(folder, result, vdd):
+    """Ratios, I_REF flatness and ring gain ratio of one sample at the corner supply."""
+    temperatures, currents = read_sweep(folder, min(SUPPLIES, key=lambda supply: abs(supply - vdd)))
+    ratio = {temperature: model_fit.frequency_ratio(result, temperature, vdd) for temperature in (COLD_C, HOT_C)}
+    i_ref = model_fit.channel_current(result, "ref", MIDDLE_C, vdd)
+    i_ptat = model_fit.channel_current(result, "ptat", MIDDLE_C, vdd)
+    f_ref = 1 / model_fit.period(result, "ref", i_ref, vdd)
+    f_ptat = 1 / model_fit.period(result, "ptat", i_ptat, vdd)
     return {
         "ratio_0c": ratio[COLD_C],
         "ratio_100c": ratio[HOT_C],
@@ -420,14 +572,51 @@ def figures(temperatures, currents, curves):
         "gain_ratio": (f_ptat / i_ptat) / (f_ref / i_ref),
         "f_ref_mhz": f_ref * 1e-6,
         "f_ptat_mhz": f_ptat * 1e-6,
+        "ref_noise_ppm": result["ref_noise_sigma"] * 1e6,
+        "ptat_noise_ppm": result["ptat_noise_sigma"] * 1e6,
     }
 
 
-def measure(folder):
-    temperatures, currents = read_sweep(folder)
-    middle = {name: current_at(temperatures, values, MIDDLE_C) for name, values in currents.items()}
-    curves = ring_curves(folder, middle)
-    return figures(temperatures, currents, curves)
+def trim_conditions():
+    conditions = [(temperature, TRIM_SUPPLY) for temperature in INSERTIONS_C for _ in range(INSERTION_CONVERSIONS)]
+    return conditions + [(temperature, supply) for supply in SUPPLIES for temperature in READINGS_C]
+
+
+def inaccuracy(rows, folder, readings_file=None):
+    """Worst errors after the two-point trim: full formula, linear only, and at 1.2 V alone."""
+    count = len(INSERTIONS_C) * INSERTION_CONVERSIONS
+    insertions, readings = rows[:count], rows[count:]
+    tester = os.path.join(folder, "tester.txt")
+    with open(tester, "w") as handle:
+        handle.write("# temperature_c code\n")
+        for temperature, _, code, _, _ in insertions:
+            handle.write(f"{temperature:g} {int(code)}\n")
+    try:
+        trim_values = dahrin_trim.fit(tester)
+    except dahrin_trim.TrimError as error:
+        raise MeasureError(str(error)) from error
+    codes = np.array([row[2] for row in readings])
+    truth = np.array([row[0] for row in readings])
+    supplies = np.array([row[1] for row in readings])
+    full = dahrin_trim.to_temperature(trim_values, codes) - truth
+    linear = dahrin_trim.to_temperature_linear(trim_values, codes) - truth
+    nominal = np.abs(supplies - TRIM_SUPPLY) < 1e-6
+
+    # keep the readings for the datasheet's curves
+    with open(os.path.join(folder, readings_file or READINGS_FILE), "w") as handle:
+        handle.write("temperature_c supply_v code temperature_read_c error_c error_linear_c\n")
+        for values in zip(truth, supplies, codes, full + truth, full, linear):
+            handle.write(f"{values[0]:g} {values[1]:g} {int(values[2])} {values[3]:.4f} {values[4]:.4f} {values[5]:.4f}\n")
+    return {
+        "inaccuracy_c": float(np.max(np.abs(full))),
+        "inaccuracy_linear_c": float(np.max(np.abs(linear))),
+        "inaccuracy_nominal_c": float(np.max(np.abs(full[nominal]))),
+    }
+
+
+def measure(folder, vdd, temperature, seed):
+    result = parameters(folder, vdd, temperature, seed)
+    return result, figures(folder, result, vdd)
 
 
 def main():
@@ -435,18 +624,33 @@ def main():
         folder = environment("SIGNOFF_DIR")
         vdd = float(environment("SIGNOFF_VDD"))
         temperature = float(environment("SIGNOFF_TEMP"))
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         deck = write_deck(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd, temperature)
-        print(f"trim: seed {os.environ.get('SIGNOFF_SEED', 'none')}, temperature sweep and "
-              f"{len(LEVELS)} ring levels in one run", file=sys.stderr)
+        print(f"trim: seed {seed}, temperature sweeps, {len(LEVELS) + len(SUPPLIES) - 1} ring runs a ring, "
+              "noise and wake in one run", file=sys.stderr)
         run_ngspice(folder, deck)
-        print("trim: reading the sweep and the ring curves", file=sys.stderr)
-        results = measure(folder)
-    except (MeasureError, OSError, ValueError) as error:
+        print("trim: fitting the model to the block runs", file=sys.stderr)
+        result, values = measure(folder, vdd, temperature, seed)
+        path = os.path.join(folder, "model.params")
+        model_fit.write_parameters(path, result, f"Dahrin model parameters, written by benches/trim.py at "
+                                   f"{os.environ.get('SIGNOFF_CORNER', 'a corner')}, seed {seed}")
+        print("trim: running the model through the insertions and readings", file=sys.stderr)
+        binary = model_fit.compile_runner(ROOT, folder)
+        rows = model_fit.run_model(binary, folder, path, trim_conditions(), seed)
+        values.update(inaccuracy(rows, folder))
+
+        # split off the noise with a quiet copy of the model
+        quiet = os.path.join(folder, "model_quiet.params")
+        model_fit.write_parameters(quiet, dict(result, ref_noise_sigma=0.0, ptat_noise_sigma=0.0),
+                                   "Dahrin model parameters without noise, written by benches/trim.py")
+        rows = model_fit.run_model(binary, folder, quiet, trim_conditions(), seed, name="conditions_quiet.txt")
+        values["inaccuracy_quiet_c"] = inaccuracy(rows, folder, READINGS_QUIET_FILE)["inaccuracy_c"]
+    except (MeasureError, model_fit.FitError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results["cpu_time_s"] = cpu.ru_utime + cpu.ru_stime
-    return ringmeter.report("trim", results)
+    values["cpu_time_s"] = cpu.ru_utime + cpu.ru_stime
+    return ringmeter.report("trim", values)
 
 
 if __name__ == "__main__":

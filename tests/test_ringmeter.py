@@ -153,34 +153,59 @@ def test_supply_shift_in_degrees(tmp_path, low, high):
     assert figures["code_shift_c"] == pytest.approx(1024 * 0.3 / 32 / local, rel=2e-2)
 
 
-def test_top_code_error(tmp_path):
-    time = timeline(40e-6)
+def top_columns(en_fall=34e-6, stop=40e-6, code_cleared=True):
+    """A conversion at 40 and 35 MHz, EN falling at en_fall; returns the columns and CODE."""
+    time = timeline(stop)
     f_ref, f_ptat = 40e6, 35e6
     window = [VDD if 2e-6 <= moment < 2e-6 + 1024 / f_ref else 0.0 for moment in time]
     done_at = 2e-6 + 1026 / f_ref
     expected = round(1024 * f_ptat / f_ref)
     columns = {
         "time": time,
-        "v(en)": enable(time),
-        "v(done)": [VDD if moment >= done_at else 0.0 for moment in time],
+        "v(en)": [VDD if 1e-6 <= moment < en_fall else 0.0 for moment in time],
+        "v(done)": [VDD if done_at <= moment < en_fall else 0.0 for moment in time],
         "v(window)": window,
-        "v(clk_ref)": square(time, 1e-6, lambda moment: f_ref),
+        "v(clk_ref)": square(time, 1e-6, lambda moment: f_ref if moment < done_at else 0.0),
         "v(clk_ptat)": [
             level if open_ else 0.0
             for level, open_ in zip(square(time, 2e-6, lambda moment: f_ptat), window)
         ],
     }
     # sources deliver current, so ngspice gives it a negative sign
-    columns["i(vanalog)"] = [-10e-6 if 1e-6 <= moment < done_at else -0.1e-6 for moment in time]
+    columns["i(vanalog)"] = [-10e-6 if 1e-6 <= moment < done_at else -0.4e-6 if moment < en_fall else -0.1e-6
+                             for moment in time]
     for index in range(ringmeter.CODE_BITS):
-        columns[f"v(code{index})"] = [VDD * ((expected >> index) & 1)] * len(time)
+        bit = VDD * ((expected >> index) & 1)
+        columns[f"v(code{index})"] = [bit if not code_cleared or moment < en_fall else 0.0 for moment in time]
+    return columns, expected
+
+
+def test_top_code_error(tmp_path):
+    columns, expected = top_columns()
     write(tmp_path, "top.txt", columns)
     figures = ringmeter.top(str(tmp_path))
     assert figures["f_ref_mhz"] == pytest.approx(40, rel=1e-3)
     assert figures["f_ptat_mhz"] == pytest.approx(35, rel=1e-3)
+    assert figures["code"] == expected
     assert figures["code_error_lsb"] < 0.6
     assert figures["t_done_us"] == pytest.approx(1 + 1026 / 40, abs=0.01)
     assert figures["i_analog_ua"] == pytest.approx(10, rel=1e-3)
+    assert figures["i_done_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["i_off_ua"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_top_without_en_fall_fails(tmp_path):
+    columns, _ = top_columns(en_fall=50e-6)
+    write(tmp_path, "top.txt", columns)
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.top(str(tmp_path))
+
+
+def test_top_record_cut_after_en_fall_fails(tmp_path):
+    columns, _ = top_columns(en_fall=38e-6, stop=38.5e-6)
+    write(tmp_path, "top.txt", columns)
+    with pytest.raises(ringmeter.MeasureError):
+        ringmeter.top(str(tmp_path))
 
 
 def test_mean_between_known_ramp():

@@ -20,25 +20,46 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def write_sweep(folder, currents):
+def write_sweep(folder, supply, currents):
     master_ref, master_ptat = (trim.CHANNELS[name]["master"] for name in ("ref", "ptat"))
-    with open(os.path.join(folder, trim.SWEEP_FILE), "w") as handle:
+    with open(os.path.join(folder, trim.sweep_file(supply)), "w") as handle:
         handle.write(f"temp-sweep {master_ref} {master_ptat}\n")
         for temperature, ref, ptat in zip(TEMPERATURES, currents["ref"], currents["ptat"]):
             handle.write(f"{temperature:.8e} {ref:.12e} {ptat:.12e}\n")
 
 
-def write_run(folder, ring, index, currents, frequency, stop=trim.STOP):
-    """A run file whose clock is a sine of the given frequency after the enable."""
+def write_run(folder, ring, supply, index, currents, frequency, stop=trim.STOP, phase=0.25):
+    """A run file whose clock is a sine of the given frequency, first rising `phase` periods after the enable."""
     time = np.arange(0.0, stop + 1e-13, 0.05e-9)
-    phase = 2 * math.pi * frequency * np.clip(time - trim.ENABLE_AT, 0.0, None)
-    clock = 0.5 * VDD * (1 + np.sin(phase))
-    clock[time < trim.ENABLE_AT] = VDD
+    angle = 2 * math.pi * (frequency * np.clip(time - trim.ENABLE_AT, 0.0, None) - phase)
+    clock = 0.5 * VDD * (1 + np.sin(angle))
+    clock[time < trim.ENABLE_AT] = 0.0
     master_ref, master_ptat = (trim.CHANNELS[name]["master"] for name in ("ref", "ptat"))
-    with open(os.path.join(folder, trim.run_file(ring, index)), "w") as handle:
+    with open(os.path.join(folder, trim.run_file(ring, supply, index)), "w") as handle:
         handle.write(f"time {trim.CHANNELS[ring]['clock']} {master_ref} {master_ptat}\n")
         for moment, level in zip(time, clock):
             handle.write(f"{moment:.12e} {level:.9e} {currents['ref']:.12e} {currents['ptat']:.12e}\n")
+
+
+def write_wake(folder, middle, error=0.01, tau=5e-6):
+    time = np.arange(0.0, trim.WAKE_STOP + 1e-12, trim.WAKE_STEP)
+    enable = np.where(time >= trim.WAKE_AT, VDD, 0.0)
+    shape = np.where(time >= trim.WAKE_AT, 1 + error * np.exp(-(time - trim.WAKE_AT) / tau), 0.0)
+    master_ref, master_ptat = (trim.CHANNELS[name]["master"] for name in ("ref", "ptat"))
+    with open(os.path.join(folder, trim.WAKE_FILE), "w") as handle:
+        handle.write(f"time v(analog_en) {master_ref} {master_ptat}\n")
+        for moment, level, factor in zip(time, enable, shape):
+            handle.write(f"{moment:.12e} {level:.6e} {middle['ref'] * factor:.12e} {middle['ptat'] * factor:.12e}\n")
+
+
+def write_noise(folder, density=20e-9):
+    frequencies = np.logspace(0, 8, 81)
+    for ring in trim.CHANNELS:
+        for node in trim.NOISE_NODES:
+            with open(os.path.join(folder, trim.noise_file(ring, node)), "w") as handle:
+                handle.write("frequency onoise_spectrum\n")
+                for frequency in frequencies:
+                    handle.write(f"{frequency:.8e} {density:.8e}\n")
 
 
 def sweep_currents(ref_ppm=0.0, ptat_ppm=2470.0):
@@ -49,54 +70,29 @@ def sweep_currents(ref_ppm=0.0, ptat_ppm=2470.0):
     }
 
 
-def write_sample(folder, gains, ref_ppm=0.0, ptat_ppm=2470.0, offsets=None):
-    """Sweep and six ring runs with f = offset + gain I, on the levels the bench asks for."""
-    offsets = offsets or {"ref": 0.0, "ptat": 0.0}
+def write_sample(folder, periods, ref_ppm=0.0, ptat_ppm=2470.0, vdd=VDD, supply_step=0.0):
+    """Sweeps, ring runs, wake and noise of a sample whose rings follow periods[ring](current, supply)."""
     currents = sweep_currents(ref_ppm, ptat_ppm)
-    write_sweep(folder, currents)
+    for supply in trim.SUPPLIES:
+        write_sweep(folder, supply, {name: values * (1 + supply_step * (supply - 1.2))
+                                     for name, values in currents.items()})
     middle = {name: float(values[10]) for name, values in currents.items()}
-    for index, factor in enumerate(trim.LEVELS):
-        level = {name: factor * middle[name] for name in middle}
-        for ring in trim.CHANNELS:
-            write_run(folder, ring, index, level, offsets[ring] + gains[ring] * level[ring])
+    for supply in trim.SUPPLIES:
+        for index, factor in enumerate(trim.supply_levels(supply, vdd)):
+            level = {name: factor * middle[name] for name in middle}
+            for ring in trim.CHANNELS:
+                write_run(folder, ring, supply, index, level, 1 / periods[ring](level[ring], supply))
+    write_wake(folder, middle)
+    write_noise(folder)
     return currents
 
 
-# interpolation in current
-
-def test_parabola_through_three_points_is_exact():
-    print("interpolating a known parabola between its points")
-    currents = [0.375e-6, 0.5e-6, 0.65e-6]
-
-    def curve(current):
-        return 2e6 + 6e13 * current - 1e19 * current**2
-
-    frequencies = [curve(current) for current in currents]
-    for current in (0.4e-6, 0.5e-6, 0.61e-6):
-        assert trim.interpolate(currents, frequencies, current) == pytest.approx(curve(current), rel=1e-12)
+def gain_periods(gains):
+    return {ring: (lambda current, supply, gain=gain: 1 / (gain * current)) for ring, gain in gains.items()}
 
 
-def test_interpolation_keeps_scale():
-    print("checking that a doubled gain doubles the frequency")
-    currents = [0.375e-6, 0.5e-6, 0.65e-6]
-    single = trim.interpolate(currents, [6.4e13 * value for value in currents], 0.45e-6)
-    double = trim.interpolate(currents, [12.8e13 * value for value in currents], 0.45e-6)
-    assert single == pytest.approx(28.8e6, rel=1e-12)
-    assert double == pytest.approx(2 * single, rel=1e-12)
-
-
-def test_interpolation_refuses_to_extrapolate_or_repeat():
-    print("checking currents outside the curve and a repeated point")
-    currents = [0.375e-6, 0.5e-6, 0.65e-6]
-    frequencies = [24e6, 32e6, 41.6e6]
-    with pytest.raises(MeasureError):
-        trim.interpolate(currents, frequencies, 0.7e-6)
-    with pytest.raises(MeasureError):
-        trim.interpolate(currents, frequencies, 0.3e-6)
-    with pytest.raises(MeasureError):
-        trim.interpolate([0.375e-6, 0.5e-6, 0.5e-6], frequencies, 0.45e-6)
-    with pytest.raises(MeasureError):
-        trim.interpolate(currents[:2], frequencies[:2], 0.45e-6)
+def measure(folder, vdd=VDD):
+    return trim.measure(folder, vdd, 27.0, 1)[1]
 
 
 # first-order coefficient
@@ -143,15 +139,15 @@ def test_mean_frequency_needs_edges():
         trim.mean_frequency(np.arange(trim.MINIMUM_EDGES - 1) * 30e-9)
 
 
-def test_window_holds_ten_edges_of_a_slow_ring():
-    print("measuring a 16 MHz clock over the bench's ring window")
+def test_window_holds_seven_edges_of_a_slow_ring():
+    print("measuring an 18 MHz clock over the bench's ring window")
     time = np.arange(0.0, trim.STOP + 1e-13, 0.05e-9)
-    phase = 2 * math.pi * 16e6 * np.clip(time - trim.ENABLE_AT, 0.0, None)
+    phase = 2 * math.pi * 18e6 * np.clip(time - trim.ENABLE_AT, 0.0, None)
     clock = 0.5 * VDD * (1 + np.sin(phase))
     start = trim.ENABLE_AT + trim.SETTLE
     edges = [edge for edge in trim.ringmeter.crossings(list(time), list(clock), 0.5 * VDD) if edge >= start]
-    assert len(edges) >= 10
-    assert trim.ring_frequency(time, clock, start) == pytest.approx(16e6, rel=1e-4)
+    assert len(edges) >= 7
+    assert trim.ring_frequency(time, clock, start) == pytest.approx(18e6, rel=1e-4)
 
 
 def test_ring_frequency_skips_the_start():
@@ -168,8 +164,8 @@ def test_ring_frequency_skips_the_start():
 def test_sample_with_known_answer(tmp_path):
     print("measuring a sample with gains of 64 and 80 MHz/uA")
     gains = {"ref": 64e12, "ptat": 80e12}
-    currents = write_sample(str(tmp_path), gains)
-    figures = trim.measure(str(tmp_path))
+    currents = write_sample(str(tmp_path), gain_periods(gains))
+    figures = measure(str(tmp_path))
     expected_0c = gains["ptat"] * currents["ptat"][0] / (gains["ref"] * currents["ref"][0])
     expected_100c = gains["ptat"] * currents["ptat"][-1] / (gains["ref"] * currents["ref"][-1])
     assert figures["ratio_0c"] == pytest.approx(expected_0c, rel=2e-4)
@@ -183,64 +179,100 @@ def test_sample_with_known_answer(tmp_path):
 
 def test_swapped_channels_are_told_apart(tmp_path):
     print("measuring the same sample with the two ring gains exchanged")
-    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
-    straight = trim.measure(str(tmp_path))
-    write_sample(str(tmp_path), {"ref": 80e12, "ptat": 64e12})
-    swapped = trim.measure(str(tmp_path))
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    straight = measure(str(tmp_path))
+    write_sample(str(tmp_path), gain_periods({"ref": 80e12, "ptat": 64e12}))
+    swapped = measure(str(tmp_path))
     assert straight["gain_ratio"] == pytest.approx(1.25, rel=2e-4)
     assert swapped["gain_ratio"] == pytest.approx(0.8, rel=2e-4)
     assert swapped["ratio_0c"] == pytest.approx(straight["ratio_0c"] * 0.64, rel=2e-4)
 
 
-def test_offset_curve_is_followed(tmp_path):
-    print("measuring rings whose frequency has an offset in current")
-    gains = {"ref": 64e12, "ptat": 64e12}
-    offsets = {"ref": 4e6, "ptat": -2e6}
-    currents = write_sample(str(tmp_path), gains, offsets=offsets)
-    figures = trim.measure(str(tmp_path))
-    ref = offsets["ref"] + gains["ref"] * currents["ref"][0]
-    ptat = offsets["ptat"] + gains["ptat"] * currents["ptat"][0]
-    assert figures["ratio_0c"] == pytest.approx(ptat / ref, rel=2e-4)
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_period_with_offset_and_supply_is_fitted(tmp_path, vdd):
+    print(f"fitting rings with T = a V / 1.2 / I + b(V) at a corner supply of {vdd} V")
+
+    def period(a, current, supply):
+        return a * supply / 1.2 / current + 8e-9 * (1 + 0.5 * (supply - 1.2))
+
+    periods = {"ref": lambda current, supply: period(1.6e-14, current, supply),
+               "ptat": lambda current, supply: period(1.5e-14, current, supply)}
+    currents = write_sample(str(tmp_path), periods, vdd=vdd, supply_step=0.03)
+    result, figures = trim.measure(str(tmp_path), vdd, 27.0, 1)
+    for ring, a in (("ref", 1.6e-14), ("ptat", 1.5e-14)):
+        for supply in trim.SUPPLIES:
+            tag = trim.model_fit.supply_tag(supply)
+            assert result[f"{ring}_a_{tag}"] == pytest.approx(a * supply / 1.2, rel=2e-4)
+            assert result[f"{ring}_b_{tag}"] == pytest.approx(8e-9 * (1 + 0.5 * (supply - 1.2)), rel=2e-3)
+    assert result["ref_s1"] == pytest.approx(0.03, rel=1e-6)
+    scale = 1 + 0.03 * (vdd - 1.2)
+    ref = period(1.6e-14, currents["ref"][0] * scale, vdd)
+    ptat = period(1.5e-14, currents["ptat"][0] * scale, vdd)
+    assert figures["ratio_0c"] == pytest.approx(ref / ptat, rel=2e-4)
+
+
+def test_wake_noise_and_start_are_fitted(tmp_path):
+    print("fitting the wake, the noise and the PTAT ring's first edge")
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    result, _ = trim.measure(str(tmp_path), VDD, 27.0, 1)
+    assert result["ref_wake_error"] == pytest.approx(0.01, rel=2e-2)
+    assert result["ptat_wake_tau"] == pytest.approx(5e-6, rel=2e-2)
+    assert result["ptat_start_fraction"] == pytest.approx(0.25, abs=5e-3)
+    window = 1024 / 32e6
+    voltage = math.hypot(*(2 * [20e-9 * math.sqrt(1 / (2 * window))]))
+    assert result["ref_noise_sigma"] == pytest.approx(trim.model_fit.relative_current_noise(voltage, 27.0), rel=5e-2)
 
 
 @pytest.mark.parametrize("ptat_ppm", [2470.0, -1500.0])
 def test_min_and_max_in_both_orders(tmp_path, ptat_ppm):
     print(f"checking the ratio band with I_PTAT at {ptat_ppm} ppm/K")
-    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12}, ptat_ppm=ptat_ppm)
-    figures = trim.measure(str(tmp_path))
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}), ptat_ppm=ptat_ppm)
+    figures = measure(str(tmp_path))
     assert figures["ratio_0c"] != pytest.approx(figures["ratio_100c"], rel=1e-2)
     assert figures["ratio_min"] == min(figures["ratio_0c"], figures["ratio_100c"])
     assert figures["ratio_max"] == max(figures["ratio_0c"], figures["ratio_100c"])
     cold_is_low = ptat_ppm > 0
-    assert (figures["ratio_min"] == figures["ratio_0c"]) is cold_is_low
+    assert bool(figures["ratio_min"] == figures["ratio_0c"]) is cold_is_low
 
 
 def test_level_missed_by_the_injection_fails(tmp_path):
     print("checking a run whose master current did not move")
-    currents = write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
+    currents = write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
     middle = {name: float(values[10]) for name, values in currents.items()}
-    write_run(str(tmp_path), "ptat", 0, middle, 36e6)
+    write_run(str(tmp_path), "ptat", VDD, 0, middle, 36e6)
     with pytest.raises(MeasureError, match="injection"):
-        trim.measure(str(tmp_path))
+        measure(str(tmp_path))
 
 
 # missing and garbled ngspice output
 
-def test_missing_run_file_fails(tmp_path):
-    print("checking a sample with one ring run missing")
-    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
-    os.remove(os.path.join(str(tmp_path), trim.run_file("ref", 2)))
+@pytest.mark.parametrize("name", ["run", "wake", "noise"])
+def test_missing_file_fails(tmp_path, name):
+    print(f"checking a sample with its {name} file missing")
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    removed = {"run": trim.run_file("ref", 1.32, 0), "wake": trim.WAKE_FILE,
+               "noise": trim.noise_file("ptat", "vl")}[name]
+    os.remove(os.path.join(str(tmp_path), removed))
     with pytest.raises(MeasureError, match="no such file"):
-        trim.measure(str(tmp_path))
+        measure(str(tmp_path))
 
 
 def test_short_run_fails(tmp_path):
     print("checking a ring run that ended early")
-    currents = write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
-    level = {name: float(values[10]) for name, values in currents.items()}
-    write_run(str(tmp_path), "ref", 1, level, 32e6, stop=0.8 * trim.STOP)
+    currents = write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    level = {name: 1.15 * float(values[10]) for name, values in currents.items()}
+    write_run(str(tmp_path), "ref", VDD, 1, level, 36.8e6, stop=0.8 * trim.STOP)
     with pytest.raises(MeasureError, match="ended"):
-        trim.measure(str(tmp_path))
+        measure(str(tmp_path))
+
+
+def test_garbled_noise_fails(tmp_path):
+    print("checking a noise file with a word in place of a number")
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    with open(os.path.join(str(tmp_path), trim.noise_file("ref", "vh")), "a") as handle:
+        handle.write("2e8 loud\n")
+    with pytest.raises(MeasureError):
+        measure(str(tmp_path))
 
 
 @pytest.mark.parametrize("name", ["trim_sweep_garbled.txt", "trim_sweep_cut.txt", "trim_sweep_nan.txt"])
@@ -252,14 +284,14 @@ def test_garbled_sweep_fails(name):
 
 def test_sweep_with_wrong_range_fails(tmp_path):
     print("checking a sweep that stops short of 100 C")
-    write_sample(str(tmp_path), {"ref": 64e12, "ptat": 80e12})
-    path = os.path.join(str(tmp_path), trim.SWEEP_FILE)
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    path = os.path.join(str(tmp_path), trim.sweep_file(1.08))
     with open(path) as handle:
         lines = handle.readlines()
     with open(path, "w") as handle:
         handle.writelines(lines[:-1])
     with pytest.raises(MeasureError, match="sweep"):
-        trim.measure(str(tmp_path))
+        measure(str(tmp_path))
 
 
 def test_wrong_scale_fails(tmp_path):

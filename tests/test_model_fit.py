@@ -1,0 +1,225 @@
+"""Model parameter fit tests"""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+TEMPERATURES = np.arange(0.0, 101.0, 5.0)
+
+
+def typical_parameters():
+    parameters = {name: 0.0 for name in model_fit.NAMES}
+    parameters.update({
+        "ref_i0": 0.5e-6, "ptat_i0": 0.55e-6, "ptat_c1": 2.5e-3, "seed": 1,
+        "ref_wake_tau": 1e-6, "ptat_wake_tau": 1e-6, "ref_start_delay": 2e-6, "ptat_start_fraction": 0.5,
+    })
+    for channel, a in (("ref", 1.6e-14), ("ptat", 1.5e-14)):
+        for supply in model_fit.SUPPLIES:
+            parameters[f"{channel}_a_{model_fit.supply_tag(supply)}"] = a * supply / 1.2
+            parameters[f"{channel}_b_{model_fit.supply_tag(supply)}"] = 8e-9
+    return parameters
+
+
+# currents against temperature and supply
+
+def test_cubic_current_is_recovered():
+    print("fitting a known cubic current")
+    fit = {"i0": 0.5e-6, "c1": 2.47e-3, "c2": -4e-6, "c3": 3e-8}
+    currents = model_fit.current_model(fit, TEMPERATURES)
+    found = model_fit.current_fit(TEMPERATURES, currents)
+    for name, value in fit.items():
+        assert found[name] == pytest.approx(value, rel=1e-6)
+
+
+def test_current_fit_keeps_sign_of_slope():
+    print("fitting a falling and a rising current")
+    rising = 0.5e-6 * (1 + 2e-3 * (TEMPERATURES - 50))
+    assert model_fit.current_fit(TEMPERATURES, rising)["c1"] == pytest.approx(2e-3, rel=1e-6)
+    assert model_fit.current_fit(TEMPERATURES, rising[::-1])["c1"] == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_current_fit_refuses_bad_input():
+    print("checking short, unequal and negative current sweeps")
+    with pytest.raises(FitError):
+        model_fit.current_fit(TEMPERATURES[:3], np.ones(3))
+    with pytest.raises(FitError):
+        model_fit.current_fit(TEMPERATURES, np.ones(TEMPERATURES.size - 1))
+    with pytest.raises(FitError):
+        model_fit.current_fit(TEMPERATURES, -np.ones(TEMPERATURES.size))
+
+
+@pytest.mark.parametrize("s1", [0.02, -0.05])
+def test_supply_coefficient_is_recovered(s1):
+    print(f"fitting a supply coefficient of {s1} /V")
+    nominal = 0.5e-6 * (1 + 2e-3 * (TEMPERATURES - 50))
+    sweeps = {supply: nominal * (1 + s1 * (supply - 1.2)) for supply in model_fit.SUPPLIES}
+    assert model_fit.supply_fit(sweeps) == pytest.approx(s1, rel=1e-9)
+
+
+def test_supply_fit_needs_the_nominal_sweep():
+    print("checking a supply fit without 1.2 V")
+    with pytest.raises(FitError):
+        model_fit.supply_fit({1.08: np.ones(3), 1.32: np.ones(3)})
+
+
+# ring period
+
+def test_ring_fit_of_known_period():
+    print("fitting T = a / I + b through two and three points")
+    a, b = 1.5e-14, 8e-9
+    for currents in ([0.4e-6, 0.6e-6], [0.4e-6, 0.5e-6, 0.6e-6]):
+        frequencies = [1 / (a / current + b) for current in currents]
+        assert model_fit.ring_fit(currents, frequencies) == pytest.approx((a, b), rel=1e-9)
+
+
+def test_ring_fit_tells_a_from_b():
+    print("checking that a ring with no b gives b = 0 and a twice as fast ring half of a")
+    currents = [0.4e-6, 0.6e-6]
+    slow = model_fit.ring_fit(currents, [current / 3e-14 for current in currents])
+    fast = model_fit.ring_fit(currents, [current / 1.5e-14 for current in currents])
+    assert slow[0] == pytest.approx(2 * fast[0], rel=1e-9)
+    assert abs(slow[1]) < 1e-15
+
+
+def test_ring_fit_refuses_bad_points():
+    print("checking one point, a close pair and a period that rises with current")
+    with pytest.raises(FitError):
+        model_fit.ring_fit([0.5e-6], [30e6])
+    with pytest.raises(FitError):
+        model_fit.ring_fit([0.5e-6, 0.501e-6], [30e6, 30.1e6])
+    with pytest.raises(FitError):
+        model_fit.ring_fit([0.4e-6, 0.6e-6], [30e6, 20e6])
+
+
+def test_period_follows_supply_parabola():
+    print("checking a and b between the three supplies")
+    parameters = typical_parameters()
+    current = 0.5e-6
+    for supply in (1.08, 1.14, 1.2, 1.3):
+        assert model_fit.period(parameters, "ref", current, supply) == pytest.approx(
+            1.6e-14 * supply / 1.2 / current + 8e-9, rel=1e-12)
+
+
+def test_ratio_of_known_rings():
+    print("checking f_PTAT / f_REF at 50 C, and that it rises with temperature")
+    parameters = typical_parameters()
+    ref = 1.6e-14 / 0.5e-6 + 8e-9
+    ptat = 1.5e-14 / 0.55e-6 + 8e-9
+    assert model_fit.frequency_ratio(parameters, 50.0, 1.2) == pytest.approx(ref / ptat, rel=1e-12)
+    assert model_fit.frequency_ratio(parameters, 100.0, 1.2) > model_fit.frequency_ratio(parameters, 0.0, 1.2)
+
+
+# wake
+
+@pytest.mark.parametrize("error", [0.02, -0.01])
+def test_wake_of_known_exponential(error):
+    print(f"fitting a wake error of {error} with a 4 us time constant")
+    time = np.linspace(0, 61e-6, 1221)
+    current = 0.5e-6 * (1 + error * np.exp(-(time - 1e-6) / 4e-6))
+    found_error, tau = model_fit.wake_fit(time, current, 1e-6)
+    assert found_error == pytest.approx(error, rel=1e-2)
+    assert tau == pytest.approx(4e-6, rel=1e-2)
+
+
+def test_settled_wake_gives_no_error():
+    print("fitting a flat wake")
+    time = np.linspace(0, 61e-6, 1221)
+    assert model_fit.wake_fit(time, np.full(time.size, 0.5e-6), 1e-6)[0] == 0.0
+
+
+def test_start_delay_of_known_ramp():
+    print("finding the time to half current")
+    time = np.linspace(0, 10e-6, 1001)
+    current = 0.5e-6 * np.clip((time - 1e-6) / 2e-6, 0, 1)
+    assert model_fit.start_delay(time, current, 1e-6) == pytest.approx(1e-6, abs=2e-8)
+
+
+# noise
+
+def test_white_noise_over_a_window():
+    print("integrating white noise from one window to the next")
+    frequencies = np.logspace(0, 8, 81)
+    density = np.full(frequencies.size, 10e-9)
+    window = 40e-6
+    assert model_fit.window_noise(frequencies, density, window) == pytest.approx(
+        10e-9 * math.sqrt(1 / (2 * window)), rel=2e-2)
+
+
+def test_flicker_noise_stays_finite():
+    print("integrating 1/f noise, whose Allan variance is 2 ln 2 h")
+    frequencies = np.logspace(-3, 8, 111)
+    density = np.sqrt(1e-12 / frequencies)
+    assert model_fit.window_noise(frequencies, density, 40e-6) == pytest.approx(
+        math.sqrt(2 * math.log(2) * 1e-12), rel=2e-2)
+
+
+def test_noise_scales_with_density_and_window():
+    print("checking a doubled density and a quadrupled window")
+    frequencies = np.logspace(0, 8, 81)
+    density = np.full(frequencies.size, 10e-9)
+    single = model_fit.window_noise(frequencies, density, 40e-6)
+    assert model_fit.window_noise(frequencies, 2 * density, 40e-6) == pytest.approx(2 * single, rel=1e-9)
+    assert model_fit.window_noise(frequencies, density, 160e-6) == pytest.approx(single / 2, rel=3e-2)
+
+
+def test_noise_refuses_bad_spectrum():
+    print("checking a falling frequency axis and a negative density")
+    with pytest.raises(FitError):
+        model_fit.window_noise([3.0, 2.0, 1.0], [1e-9, 1e-9, 1e-9], 40e-6)
+    with pytest.raises(FitError):
+        model_fit.window_noise([1.0, 2.0, 3.0], [1e-9, -1e-9, 1e-9], 40e-6)
+    with pytest.raises(FitError):
+        model_fit.window_noise([1.0, 2.0, 3.0], [1e-9, 0.0, 1e-9], 40e-6)
+
+
+def test_relative_current_noise_at_room_temperature():
+    print("converting 1 uV of gate noise at 27 C")
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    assert model_fit.relative_current_noise(1e-6, 27.0) == pytest.approx(1e-6 / (1.3 * thermal), rel=1e-9)
+
+
+# parameter file and runner output
+
+def test_parameter_file_round_trip(tmp_path):
+    print("writing a parameter file and reading its names back")
+    path = tmp_path / "model.params"
+    model_fit.write_parameters(str(path), typical_parameters(), "test parameters")
+    names = [line.split()[0] for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert names == list(model_fit.NAMES)
+
+
+def test_parameter_file_refuses_missing_or_nan(tmp_path):
+    print("checking a missing and a non-finite parameter")
+    parameters = typical_parameters()
+    del parameters["ptat_b_1p32"]
+    with pytest.raises(FitError, match="ptat_b_1p32"):
+        model_fit.write_parameters(str(tmp_path / "a.params"), parameters, "test")
+    parameters = typical_parameters()
+    parameters["ref_c2"] = float("nan")
+    with pytest.raises(FitError):
+        model_fit.write_parameters(str(tmp_path / "b.params"), parameters, "test")
+
+
+def test_conversion_lines_are_read():
+    print("reading two conversion lines")
+    text = "conversion 25 1.2 1340 45.1 1339.6\nconversion 85 1.2 1480 44.2 1480.3\nrunner: 2 conversions\n"
+    rows = model_fit.parse_conversions(text, 2)
+    assert rows[0] == (25.0, 1.2, 1340.0, 45.1, 1339.6)
+    assert rows[1][2] == 1480.0
+
+
+def test_garbled_or_short_runner_output_fails():
+    print("checking a garbled line, a missing summary and a short run")
+    with pytest.raises(FitError):
+        model_fit.parse_conversions("conversion 25 1.2 x 45 1339\nrunner: 1 conversions\n", 1)
+    with pytest.raises(FitError):
+        model_fit.parse_conversions("conversion 25 1.2 1340 45.1 1339.6\n", 1)
+    with pytest.raises(FitError):
+        model_fit.parse_conversions("conversion 25 1.2 1340 45.1 1339.6\nrunner: 1 conversions\n", 2)
