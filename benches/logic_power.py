@@ -2,6 +2,7 @@
 """Logic power of one conversion from OpenSTA."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 TYPICAL_LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 FAST_LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_fast_1p32V_m40C.lib"
+SLOW_LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_slow_1p08V_125C.lib"
 CELL_MODELS = [STDCELL / "verilog" / "sg13g2_stdcell.v", STDCELL / "verilog" / "sg13g2_udp.v"]
 NETLIST = ROOT / "build" / "logic" / "dahrin_logic.syn.v"
 WORK = ROOT / "build" / "logic" / "power"
@@ -225,11 +227,32 @@ def leakage_current_ua(netlist=NETLIST, liberty=FAST_LIBERTY, work=WORK):
     """Return the logic's leakage current from a Liberty in uA."""
     Path(work).mkdir(parents=True, exist_ok=True)
     report = run_sta(liberty, netlist, None, work)
-    (Path(work) / "leakage.rpt").write_text(report)
+    (Path(work) / f"leakage_{Path(liberty).stem}.rpt").write_text(report)
     leakage_w = parse_power(report)[2]
     vdd = liberty_voltage(liberty)
     print(f"sta: leakage {leakage_w * 1e6:.6f} uW at {vdd} V and {liberty_temperature(liberty):g} C from {Path(liberty).name}")
     return leakage_w / vdd * 1e6
+
+
+def leakage_figures(fast_ua, slow_ua):
+    """Return the leakage figures, the reported one being the larger of the two views."""
+    for name, value in (("fast", fast_ua), ("slow", slow_ua)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"leakage from the {name} Liberty must be positive, got {value}")
+    return {
+        "logic_leakage_fast_ua": fast_ua,
+        "logic_leakage_slow_ua": slow_ua,
+        "logic_leakage_ua": max(fast_ua, slow_ua),
+    }
+
+
+def leakage_both_ua(netlist=NETLIST, work=WORK, fast=FAST_LIBERTY, slow=SLOW_LIBERTY):
+    """Return the leakage figures from the fast and the slow Liberty."""
+    # The kit has no Liberty at 100 C. Its fast view is at -40 C and its slow
+    # view at 125 C, so the larger of the two stands for a hot part.
+    fast_ua = leakage_current_ua(netlist, fast, work)
+    slow_ua = leakage_current_ua(netlist, slow, work)
+    return leakage_figures(fast_ua, slow_ua)
 
 
 def main(argv=None):
@@ -237,13 +260,14 @@ def main(argv=None):
     parser.add_argument("--f-ref", type=float, help="REF frequency in MHz")
     parser.add_argument("--f-ptat", type=float, help="PTAT frequency in MHz")
     parser.add_argument("--t-done", type=float, help="EN rising to DONE in us")
-    parser.add_argument("--leakage", action="store_true", help="print the leakage from the fast Liberty instead")
+    parser.add_argument("--leakage", action="store_true", help="print the leakage from the fast and slow Liberty instead")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--work", type=Path, default=WORK)
     args = parser.parse_args(argv)
 
     if args.leakage:
-        print(f"logic_leakage_ua = {leakage_current_ua(args.netlist, FAST_LIBERTY, args.work):.6g}")
+        for name, value in leakage_both_ua(args.netlist, args.work).items():
+            print(f"{name} = {value:.6g}")
         return 0
     if None in (args.f_ref, args.f_ptat, args.t_done):
         parser.error("--f-ref, --f-ptat and --t-done are required")

@@ -41,23 +41,26 @@ First review of the plan
      - risks inaccuracy
      - Removed with finding 1. The remaining wake disturbance, alike in both channels,
        has a 0.2 °C line in the inaccuracy budget.
-     - ``inaccuracy`` row through the model. Not built yet, so pending.
+     - ``inaccuracy`` row of the ``trim`` bench, in CI. The model takes each channel's
+       current over the window from a wake-up run of that sample's own core.
    * - 4
      - EN high while the supply ramps leaves the logic in a random state. With DONE
        powered up high, ANALOG_EN stays low, no clock runs and the macro locks up.
      - risks function
      - EN must be low from power-up until the supply is in range. One EN low of at least
        1 us brings the logic to idle from any state, because EN low is its only reset.
-     - ``logic_bench`` from random power-up states. Not built yet, so pending.
+     - ``logic_bench`` from six random power-up states, each followed by one EN low of
+       1 us and a checked conversion, in CI. ``logic_reset`` counts the outputs still
+       unknown after EN low, on the RTL and the synthesised netlist, in CI.
    * - 5
      - A ring whose NAND input falls together with its bias freezes an edge between the
        rails, draws 1 to 10 uA after DONE and gives a stray edge after a quick restart.
      - risks function and power-down
      - Every transmission-gate-loaded stage node has a small device that forces its
        stopped level while the ring is disabled.
-     - ``powerdown`` bench through a conversion, an abort with restart 10 us later and a
-       finished conversion, measured after EN falls, in CI. ``logic_bench`` abort and
-       restart is pending.
+     - ``powerdown`` bench after an abort and a restart, and the ``top`` bench after a
+       finished conversion and EN low, in CI. ``logic_bench`` aborts in the settle and in
+       the window, each with a restart 10 us later, in CI.
    * - 6
      - Quantisation was undercounted. At 2.3 LSB/°C, one count in the reading and in
        both insertions gives 0.8 to 0.9 °C with the resistor bow, so the linear sum
@@ -65,7 +68,8 @@ First review of the plan
      - risks inaccuracy
      - The budget carries 0.9 °C for bow and quantisation and 0.3 °C for the corner
        change of the oscillator and mirror ratio. The model's figure decides.
-     - ``inaccuracy`` row and the trim tests. Not built yet, so pending.
+     - ``inaccuracy`` row of the ``trim`` bench over 3 corners and 20 samples, and the
+       trim procedure's tests (``tests/test_trim_procedure.py``), in CI.
    * - 7
      - The bench caps of the plan summed to 180 to 210 CPU minutes against 150.
      - risks the 30 minute aim
@@ -125,7 +129,9 @@ Second review of the plan
      - risks inaccuracy
      - The trim bench must take both insertions at 1.2 V and read at 1.08, 1.2 and
        1.32 V for every corner and sample, and the budget gains a supply line.
-     - ``inaccuracy`` row. Not built yet, so pending with this rule.
+     - ``inaccuracy`` row of the ``trim`` bench, in CI. Each sample is trimmed at 25 and
+       85 °C at 1.2 V and read from 0 to 100 °C at 1.08, 1.2 and 1.32 V, and the figure
+       read at 1.2 V alone is printed beside the worst.
    * - 13
      - The drawn core is held to only one of its two extracted rows, so a routing slip
        that slows the wake-up would pass.
@@ -142,15 +148,19 @@ Second review of the plan
      - risks inaccuracy
      - The model's inaccuracy figure must include a noise estimate from .noise, and each
        trim insertion averages several conversions.
-     - ``inaccuracy`` row. Not built yet, so pending with this rule.
+     - ``inaccuracy`` row of the ``trim`` bench, in CI. The noise at each ring's local
+       bias is taken from .noise of the sample's own circuit, and enters the model as a
+       seeded random term a conversion. Each insertion is the mean of 8 conversions,
+       and the figure without noise is printed beside it.
    * - 15
      - The trim bench never disturbs the elements, so a 2 mV kick on one element only,
        which the 2 mV rule allows, leaves about 0.5 °C at 0 °C after trim.
      - risks inaccuracy
      - The model must take both channels' currents over the window from wake-up runs,
        and the two elements' disturbances must differ by at most 0.2 mV.
-     - The wakeup bench prints each element's disturbance. The model is not built yet,
-       so pending with this rule.
+     - The wakeup bench prints each element's disturbance and their difference, in CI.
+       The ``trim`` and ``model`` benches fit each channel's wake from a wake-up run of
+       the core, in CI.
 
 Review of the first cut
 -----------------------
@@ -256,8 +266,8 @@ Review of the revised plan
      - risks inaccuracy
      - Systematic terms add linearly and random ones as a root-sum-square, and the two
        wake disturbances may differ by at most 0.05 mV.
-     - The model's inaccuracy figure (not built yet, pending) and the wakeup bench's
-       kick difference, in CI.
+     - The ``inaccuracy`` row of the ``trim`` bench and the wakeup bench's kick
+       difference, in CI.
    * - 26
      - A stage of 5 fF at 26 MHz is parasitic-dominated, and at 10 fF the node charging
        alone is 2.2 µA.
@@ -265,3 +275,94 @@ Review of the revised plan
      - The op-amps run at about 0.28 µA each and the V_L diodes on quarter copies. The
        ring current is taken from the power bench.
      - ``supply_current`` row and the energy stretch row, in CI.
+
+Review of the corners work and the drawn core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - With the rings 1.2 to 1.6 apart the code moves 11.4 °C (tt), 1.9 °C (slow) and
+       12.1 °C (fast) from 1.08 to 1.32 V, and eleven attempts left b at 17 to 32 % of
+       the period.
+     - blocks supply shift
+     - Each ring runs from its own V_RING, fed by a cascoded copy of its channel current
+       and held by a shunt, with a level shifter to VDD.
+     - ``supply_shift`` row and the ``ring_linearity`` rows, in CI, unmet and pending.
+       The ring supply is not built yet. The model bench prints the model's own shift
+       beside it.
+   * - 28
+     - The rings' gains differ by up to 17 % over the mismatch set, because their local
+       bias diodes are 0.25 µm² in weak inversion, and the ratio runs 0.70 to 2.06.
+     - blocks the ratio band
+     - Local bias devices in moderate to strong inversion.
+     - Ratio-band rows of the ``trim`` bench, which prints the gain ratio per sample, in
+       CI, unmet and pending. Not built yet.
+   * - 29
+     - A shunt-fed ring hung four times the gate area on the core's V_H and V_L lines,
+       where the kit's gate current stops the simulator.
+     - blocks the ring supply
+     - The feed takes its gate from a local bias that the ring builds from one small
+       copy of each incoming line.
+     - Whole-circuit runs at every corner. Not built yet.
+   * - 30
+     - CI took 88 minutes against 75, and the power-down bench ran a whole conversion
+       to measure a current that an EN low after an abort already shows.
+     - risks CI's time limit
+     - The power-down bench measures after an abort and a restart, with under 25 µs of
+       transient. The top bench runs 2 µs past DONE, drops EN, and prints the current
+       held after DONE and after EN falls.
+     - ``powerdown`` and ``top`` benches, in CI. The CPU time of each bench is in the
+       README.
+   * - 31
+     - The plan said every simulation runs at reltol 1e-4, while the whole-circuit
+       benches ran at 1e-3.
+     - cosmetic
+     - The whole-circuit benches (top, power, power-down and the model bench's whole
+       circuit) run at 1e-3, and every other bench at 1e-4.
+     - The decks' option lines, in CI.
+   * - 32
+     - The REF ring's NAND and both feeds woke together, so the window could open on a
+       moving f_REF.
+     - blocks accuracy
+     - V_RING is pulled to VSS in power-down and brought up quickly at wake, and the REF
+       ring enables once it is up.
+     - Wakeup bench's settle error. Not built yet.
+   * - 33
+     - A 1 % spread of the rings' gain ratio cannot come from the local bias alone,
+       since the converter mirror's V_L diode, the copies and the transmission gates
+       add to it.
+     - blocks the ratio band
+     - Every device group from a channel's current to its ring's frequency is sized for
+       at most 2 % (one sigma) of spread in f_PTAT / f_REF together.
+     - Ratio-band rows and the gain ratio of the ``trim`` bench, in CI, unmet. Not
+       built yet.
+   * - 34
+     - The plan's local bias for the feed, a small copy into a diode with a MOS
+       capacitor, is the kind of node where the kit's gate current stops the simulator.
+     - blocks every whole-circuit run
+     - The local diode runs at no less than the channel current, carries no more gate
+       area than the master, and takes MIM capacitance.
+     - Whole-circuit runs ending at every corner. Not built yet.
+   * - 35
+     - When the PTAT ring starts at WINDOW, the shunt current falls about 4:1 and
+       V_RING steps by about 0.13 V.
+     - risks supply shift at slow and inaccuracy
+     - A switched load takes the ring's running draw from V_RING while the ring is
+       stopped and its feed is on.
+     - ``supply_shift`` row at slow and the top bench's code error. Not built yet.
+   * - 36
+     - The budgets assumed a small b, while b compresses the ratio's temperature change
+       to 0.6 to 0.77 of the current ratio's, so the inaccuracy comes to 2.42 °C.
+     - risks inaccuracy
+     - The budget is taken at the lowest measured slope, and the levers are named: a
+       smaller b, then a longer window at a higher f_REF.
+     - ``inaccuracy`` row of the ``trim`` bench, with its linear-only, 1.2 V and
+       noiseless figures, and the ``code_slope`` row, in CI.

@@ -125,7 +125,7 @@ def test_leakage_with_a_relative_work_folder(netlist, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     leakage = logic_power.leakage_current_ua(netlist, logic_power.FAST_LIBERTY, "build/leakage")
     assert 0.001 < leakage < 1.0
-    assert (tmp_path / "build" / "leakage" / "leakage.rpt").is_file()
+    assert (tmp_path / "build" / "leakage" / "leakage_sg13g2_stdcell_fast_1p32V_m40C.rpt").is_file()
 
 
 def test_conversion_with_a_relative_work_folder(netlist, tmp_path, monkeypatch):
@@ -182,11 +182,41 @@ def test_main_prints_one_figure(netlist, tmp_path, capsys):
     assert 4 < float(figures[0].split(" = ")[1]) < 20
 
 
-def test_leakage_reads_the_fast_liberty(netlist, tmp_path, capsys):
-    print("leakage figure from the fast Liberty")
+def test_leakage_reads_both_liberty_views(netlist, tmp_path, capsys):
+    print("leakage figures from the fast and slow Liberty")
     logic_power.main(["--leakage", "--work", str(tmp_path)])
     output = capsys.readouterr().out
     assert "fast_1p32V_m40C" in output and "-40 C" in output
-    figures = [line for line in output.splitlines() if " = " in line]
-    assert len(figures) == 1 and figures[0].startswith("logic_leakage_ua = ")
-    assert float(figures[0].split(" = ")[1]) > 0
+    assert "slow_1p08V_125C" in output and "125 C" in output
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert sorted(figures) == ["logic_leakage_fast_ua", "logic_leakage_slow_ua", "logic_leakage_ua"]
+    fast, slow, worst = (float(figures[name]) for name in
+                         ("logic_leakage_fast_ua", "logic_leakage_slow_ua", "logic_leakage_ua"))
+    assert fast > 0 and slow > 0
+    assert fast != pytest.approx(slow, rel=0.1)
+    assert worst == max(fast, slow)
+
+
+@pytest.mark.parametrize("fast, slow", [(0.02, 0.5), (0.5, 0.02)])
+def test_leakage_takes_the_larger_view(fast, slow):
+    print(f"leakage {fast} uA fast and {slow} uA slow")
+    figures = logic_power.leakage_figures(fast, slow)
+    assert figures["logic_leakage_fast_ua"] == fast
+    assert figures["logic_leakage_slow_ua"] == slow
+    assert figures["logic_leakage_ua"] == 0.5
+
+
+@pytest.mark.parametrize("fast, slow", [(0.0, 0.5), (0.5, float("nan")), (float("nan"), 0.5), (-0.1, 0.02)])
+def test_leakage_without_a_positive_view_raises(fast, slow):
+    print(f"leakage {fast} uA fast and {slow} uA slow")
+    with pytest.raises(ValueError):
+        logic_power.leakage_figures(fast, slow)
+
+
+@pytest.mark.parametrize("missing", ["fast", "slow"])
+def test_missing_liberty_raises(netlist, tmp_path, missing):
+    print(f"{missing} Liberty missing")
+    views = {"fast": logic_power.FAST_LIBERTY, "slow": logic_power.SLOW_LIBERTY}
+    views[missing] = tmp_path / "nokit_stdcell.lib"
+    with pytest.raises(FileNotFoundError):
+        logic_power.leakage_both_ua(netlist, tmp_path, **views)

@@ -587,6 +587,42 @@ and 0 °C stops), the slope at tt 2.394 against 2.279 LSB/°C, and the supply sh
 at tt and 1.03 °C at slow, where the schematic run stops. The whole configuration has not
 been run on the extracted core yet.
 
+## Model and trim
+
+The trim bench fits the real-number model to each sample's own block runs (three .dc
+temperature sweeps of the core at 1.08, 1.2 and 1.32 V, eight single-ring runs, a wake-up
+run and four .noise runs in one ngspice run), then runs the model in Icarus through the
+insertions and readings. The model bench fits the model the same way at 27 °C and sets it
+against a whole-circuit conversion.
+
+**Both rings together cost twice one ring alone.** A first cut ran the two rings at once
+at the supplies other than the corner's, to save runs. Each such run took 37 to 38 CPU s
+against 12 to 18 s for one ring alone (tt, 0.8 µs records), so it saved nothing, and the
+rings pull each other. Each ring now runs alone: at two levels (0.85 and 1.15 of its
+current at 50 °C) at the corner supply, where a and b of T = a / I + b are fitted, and at
+the middle level at the other two supplies. There a is scaled in proportion to the
+supply, as the charge that a stage moves is, and b takes the rest of the period. The
+records were shortened from 1 to 0.65 µs, with the first 0.25 µs skipped. A sample took
+155 CPU s with the old six runs of 1 µs (tt, `signoff sim` of the trim bench).
+
+**A noise analysis under a save list saves nothing.** ngspice reported "no data saved for
+Noise analysis" in a small deck, and in the block deck it wrote no spectrum. The noise
+runs now come last, after `save all`. Their spectra are written from the plot before the
+current one (`setplot previous`), because the plot's number depends on the analyses
+before it.
+
+**Flicker noise at the rings' local bias integrates without bound from 1 Hz.** At tt the
+noise at each ring's V_H and V_L nodes is about 56 µV/√Hz at 1 Hz and falls as 1/f to
+about 0.25 µV/√Hz at 100 kHz (.noise of the extracted core and schematic rings, rings
+stopped). Integrated from 1 Hz through the window's sinc it gave 0.57 % rms of frequency,
+and the figure grows with the span chosen. The noise is now taken as it is seen from one
+conversion to the next (half the mean square difference of two windows in a row), which
+falls as f² below the window's rate, so flicker gives a finite figure: 0.23 % rms a
+ring at tt. It is converted to current with gm / I = 1 / (1.3 V_T) of the transmission
+gates, an upper bound. Which devices carry the noise has not been split. The diodes that
+set V_H and V_L at each ring are 0.5 by 0.5 µm, the smallest gates on the path, and are
+the first suspects, as they are for the rings' gain spread in the mismatch set.
+
 ## Benches
 
 **The planted Miller fault no longer applied after the op-amp was redrawn.** Its patch
