@@ -121,6 +121,11 @@ lock-crossings: build
 clean:
 	rm -rf build
 
+# picture of the routed logic, a generated file kept in doc/plots
+doc/plots/dahrin_logic_routed.png: $(LOGIC_RTL) flow/config.mk flow/dahrin_logic.sdc flow/render_routed.py layout/render.py
+	python3 benches/flow.py --folder build/flow
+	python3 flow/render_routed.py build/flow --png $@
+
 # picture of the drawn core for the README, a generated file kept in doc/plots
 doc/plots/current_core_layout.png: build/layout/current_core.gds layout/render.py
 	@mkdir -p $(@D)
