@@ -607,10 +607,14 @@ def inaccuracy(rows, folder, readings_file=None):
         handle.write("temperature_c supply_v code temperature_read_c error_c error_linear_c\n")
         for values in zip(truth, supplies, codes, full + truth, full, linear):
             handle.write(f"{values[0]:g} {values[1]:g} {int(values[2])} {values[3]:.4f} {values[4]:.4f} {values[5]:.4f}\n")
+    # fit the second-order term that this sample alone would take at 1.2 V
+    linear_c = linear[nominal] + truth[nominal]
+    bow = (linear_c - 25.0) * (linear_c - 85.0)
     return {
         "inaccuracy_c": float(np.max(np.abs(full))),
         "inaccuracy_linear_c": float(np.max(np.abs(linear))),
         "inaccuracy_nominal_c": float(np.max(np.abs(full[nominal]))),
+        "k_fit_per_c": float(np.dot(-linear[nominal], bow) / np.dot(bow, bow)),
     }
 
 
@@ -644,7 +648,9 @@ def main():
         model_fit.write_parameters(quiet, dict(result, ref_noise_sigma=0.0, ptat_noise_sigma=0.0),
                                    "Dahrin model parameters without noise, written by benches/trim.py")
         rows = model_fit.run_model(binary, folder, quiet, trim_conditions(), seed, name="conditions_quiet.txt")
-        values["inaccuracy_quiet_c"] = inaccuracy(rows, folder, READINGS_QUIET_FILE)["inaccuracy_c"]
+        quiet_values = inaccuracy(rows, folder, READINGS_QUIET_FILE)
+        values["inaccuracy_quiet_c"] = quiet_values["inaccuracy_c"]
+        values["k_fit_per_c"] = quiet_values["k_fit_per_c"]
     except (MeasureError, model_fit.FitError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

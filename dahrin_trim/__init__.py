@@ -8,7 +8,7 @@ import numpy as np
 
 # Conversion formula
 # T1 = G CODE + O and T = T1 + K (T1 - 25)(T1 - 85), with K fixed for the product.
-K = -1.66e-3
+K = -0.86e-3
 CORRECTION_ZEROS_C = (25.0, 85.0)
 
 # Fixed-point formats

@@ -66,7 +66,7 @@ def test_correction_has_its_sign_and_zeros():
     corrected = dahrin_trim.correct([25.0, 55.0, 85.0])
     assert corrected[0] == pytest.approx(25.0, abs=1e-12)
     assert corrected[2] == pytest.approx(85.0, abs=1e-12)
-    assert corrected[1] == pytest.approx(55.0 + 1.66e-3 * 900, abs=1e-9)
+    assert corrected[1] == pytest.approx(55.0 + 0.86e-3 * 900, abs=1e-9)
 
 
 def test_linear_target_inverts_the_correction():
@@ -257,8 +257,8 @@ def test_command_fits_and_converts(tmp_path):
     linear = [float(row[1]) for row in rows]
     full = [float(row[2]) for row in rows]
     assert linear[1] == pytest.approx(54.78, abs=0.01)
-    assert full[1] == pytest.approx(linear[1] + 1.66e-3 * (linear[1] - 25) * (85 - linear[1]), abs=0.002)
-    assert full[0] == pytest.approx(24.762, abs=0.002) and full[2] == pytest.approx(84.805, abs=0.002)
+    assert full[1] == pytest.approx(linear[1] + 0.86e-3 * (linear[1] - 25) * (85 - linear[1]), abs=0.002)
+    assert full[0] == pytest.approx(24.773, abs=0.002) and full[2] == pytest.approx(84.795, abs=0.002)
 
 
 @pytest.mark.parametrize("name", ["tester_garbled.txt", "tester_falling.txt", "missing.txt"])
