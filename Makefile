@@ -17,7 +17,7 @@ NETLISTS := $(LEAF_CELLS:%=build/xschem/%.spice)
 LOGIC_RTL := rtl/ripple_counter.sv rtl/reference_divider.sv rtl/ptat_counter.sv rtl/conversion_control.sv rtl/dahrin_logic.sv
 LOGIC_DIR := build/logic
 
-.PHONY: all netlists logic synth build test sim check sweep crossings lock-crossings layout clean
+.PHONY: all netlists logic synth build test sim check sweep crossings lock-crossings layout clean plots
 
 all: build
 
@@ -120,6 +120,10 @@ lock-crossings: build
 
 clean:
 	rm -rf build
+
+# datasheet curves from the last whole sign-off run, generated files kept in doc/plots
+plots:
+	python3 doc/plots.py build/signoff/dahrin --out doc/plots
 
 # picture of the routed logic, a generated file kept in doc/plots
 doc/plots/dahrin_logic_routed.png: $(LOGIC_RTL) flow/config.mk flow/dahrin_logic.sdc flow/render_routed.py layout/render.py

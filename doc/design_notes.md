@@ -623,6 +623,14 @@ gates, an upper bound. Which devices carry the noise has not been split. The dio
 set V_H and V_L at each ring are 0.5 by 0.5 µm, the smallest gates on the path, and are
 the first suspects, as they are for the rings' gain spread in the mismatch set.
 
+**K from the resistors alone overcorrected the bow.** With K = -1.66e-3 per °C, taken from
+the kit's tc1 and tc2 of the two resistors, the model of the nominal tt circuit without
+noise, trimmed and read at 1.2 V, still erred by 1.22 °C. A least-squares fit of its
+residual gave K = -0.86e-3 per °C, which leaves 0.37 °C (trim bench's block runs at tt and
+27 °C, run by hand, and the model in Icarus). K is now -0.86e-3. Read at 1.08 and 1.32 V as
+well, the same part errs by 12.1 °C, because the rings still run on VDD. With the noise
+estimate it errs by 3.9 °C at 1.2 V and 14.9 °C over the supply.
+
 ## Benches
 
 **The planted Miller fault no longer applied after the op-amp was redrawn.** Its patch
