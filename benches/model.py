@@ -17,6 +17,13 @@ SUPPLY_LOW, SUPPLY_HIGH = model_fit.SUPPLIES[0], model_fit.SUPPLIES[-1]
 # Local slope from 10 C either side, as the supply bench takes it
 SLOPE_SPAN_C = 10.0
 
+# Run the rings at the whole circuit's reltol, and longer than the trim bench
+# At tt the model from block runs at 1e-4 read 1.5 LSB above the whole circuit
+# at 1e-3, and from block runs at 1e-3 it read 0.3 LSB above, so the tolerance
+# moved the code and the model did not. Three runs a corner afford 1 us records.
+RECORD = (0.35e-6, 1.0e-6)
+RELTOL = 1e-3
+
 
 def model_conditions(temperature, vdd):
     return [(temperature, vdd), (temperature, SUPPLY_LOW), (temperature, SUPPLY_HIGH),
@@ -51,16 +58,21 @@ def main():
 
         # fit the model to this corner's block runs
         print(f"model: block runs at {temperature:g} C", file=sys.stderr)
-        trim.run_ngspice(folder, trim.write_deck(folder, header, netlist, vdd, temperature))
-        parameters = trim.parameters(folder, vdd, temperature, seed)
+        trim.run_ngspice(folder, trim.write_deck(folder, header, netlist, vdd, temperature, RECORD, RELTOL))
+        parameters = trim.parameters(folder, vdd, temperature, seed, RECORD)
         path = os.path.join(folder, "model.params")
         model_fit.write_parameters(path, parameters, "Dahrin model parameters, written by benches/model.py at "
                                    f"{os.environ.get('SIGNOFF_CORNER', 'a corner')}, {temperature:g} C")
 
-        # run the model
+        # run the model without its noise term
+        # ngspice's devices are silent in transient, so the whole circuit's code
+        # carries no noise either. The noise stays in the trim bench's figure.
         print("model: running the model in Icarus", file=sys.stderr)
+        quiet = os.path.join(folder, "model_quiet.params")
+        model_fit.write_parameters(quiet, dict(parameters, ref_noise_sigma=0.0, ptat_noise_sigma=0.0),
+                                   "Dahrin model parameters without noise, written by benches/model.py")
         binary = model_fit.compile_runner(ROOT, folder)
-        figures = model_figures(model_fit.run_model(binary, folder, path, model_conditions(temperature, vdd), seed))
+        figures = model_figures(model_fit.run_model(binary, folder, quiet, model_conditions(temperature, vdd), seed))
 
         # run the whole circuit
         print("model: running the whole circuit", file=sys.stderr)

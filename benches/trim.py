@@ -26,20 +26,26 @@ LEVELS = (0.85, 1.15)
 SUPPLY_LEVEL = 1.0
 ENABLE_AT = 20e-9
 
-# Skip the first 0.25 us of each ring run, while the ring's local bias
-# settles by a few hundred ppm. The record runs to 0.65 us, so that a ring
-# near 18 MHz (the fast corner's reference ring at the low level) still puts
-# seven edges in the window. Each ring runs alone, at two levels at the corner
-# supply, where a and b of its period are fitted and the ratio figures are
-# read, and at the middle level at each other supply. Both rings together
-# took twice as long as one alone, and a sample near 2 CPU minutes leaves room
-# for no more runs.
-SETTLE = 0.25e-6
-STOP = 0.65e-6
+# Skip the first 0.2 us of each ring run, while the ring's local bias
+# settles. The record runs to 0.55 us, so that a ring near 18 MHz (the fast
+# corner's reference ring at the low level) still puts six edges in the
+# window. Each ring runs alone, at two levels at the corner supply, where a
+# and b of its period are fitted and the ratio figures are read, and at the
+# middle level at each other supply. Both rings together took twice as long
+# as one alone.
+SETTLE = 0.2e-6
+STOP = 0.55e-6
+RECORD = (SETTLE, STOP)
 
 # Hold the step to 0.5 ns. At 2 ns the period wandered by 46 ps rms and the
 # mean frequency read 0.8 % low, and the run took longer.
 MAX_STEP = 0.5e-9
+
+# Loosen reltol to 1e-3 for the sample set
+# A sample then takes about 1.2 CPU minutes against 2.7, and at tt its ratio
+# moved by -0.08 % at 0 C and -0.17 % at 100 C, against a band of 1.03 to 1.94.
+# The model bench keeps 1e-4, since its agreement row is judged to 2 LSB.
+SAMPLE_RELTOL = 1e-3
 MINIMUM_EDGES = 5
 LEVEL_TOLERANCE = 0.02
 
@@ -112,6 +118,7 @@ iinject_ptat {ptat_top} 0 dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+option reltol={reltol}
 save v(analog_en) {clocks} {probes}
 {sweeps}
 * read each channel at the middle temperature
@@ -290,7 +297,7 @@ def master_expressions(cells_text, own_core=os.path.join(ROOT, "spice", "current
         raise MeasureError(str(error)) from error
 
 
-def write_deck(folder, header, netlist, vdd, temperature):
+def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=SAMPLE_RELTOL):
     # A current source on the top of each array moves that channel's master
     # current, since the op-amp holds the array at V_E and the follower carries
     # the array current plus the source's. Every analysis shares one netlist
@@ -339,7 +346,7 @@ def write_deck(folder, header, netlist, vdd, temperature):
             levels += INJECT.format(factor=factor)
             for ring, other in (("ref", "ptat"), ("ptat", "ref")):
                 levels += RUN.format(ring=ring, other=other, supply=supply, enable_at=f"{ENABLE_AT:g}",
-                                     step=f"{MAX_STEP:g}", stop=f"{STOP:g}", data=run_file(ring, supply, index),
+                                     step=f"{MAX_STEP:g}", stop=f"{record[1]:g}", data=run_file(ring, supply, index),
                                      clock=CHANNELS[ring]["clock"], masters=masters, let_masters=let_masters)
 
     # write each noise spectrum after the wake, which left the rings stopped
@@ -354,7 +361,7 @@ def write_deck(folder, header, netlist, vdd, temperature):
         clocks=clocks, probes=probes, let_masters=let_masters, masters=masters, sweeps=sweeps,
         middle=f"{MIDDLE_C:g}", temp=f"{temperature:g}", levels=levels, noise=noise,
         supply_here=SUPPLY.format(supply=vdd), wake_at=f"{WAKE_AT:g}", wake_stop=f"{WAKE_STOP:g}",
-        wake_step=f"{WAKE_STEP:g}", wake_file=WAKE_FILE, **master_values)
+        wake_step=f"{WAKE_STEP:g}", wake_file=WAKE_FILE, reltol=f"{reltol:g}", **master_values)
     path = os.path.join(folder, "trim.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -452,7 +459,7 @@ def read_sweep(folder, supply):
     return temperatures, currents
 
 
-def read_run(folder, ring, supply, index):
+def read_run(folder, ring, supply, index, record=RECORD):
     """Master current, mean frequency and first-edge phase of one ring run.
 
     The phase is the time from the enable to the first rising edge, in periods.
@@ -460,22 +467,23 @@ def read_run(folder, ring, supply, index):
     name = run_file(ring, supply, index)
     table = load_table(os.path.join(folder, name), "time")
     time = table["time"]
-    if time[-1] < STOP * (1 - 1e-6):
-        raise MeasureError(f"{name}: the run ended at {time[-1]:.4g} s, before {STOP:.4g} s")
+    settle, stop = record
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name}: the run ended at {time[-1]:.4g} s, before {stop:.4g} s")
     current = float(column(table, CHANNELS[ring]["master"])[0])
     if not current > 0:
         raise MeasureError(f"{name}: the {ring} master current is not positive")
     clock = column(table, CHANNELS[ring]["clock"])
-    frequency = ring_frequency(time, clock, ENABLE_AT + SETTLE)
+    frequency = ring_frequency(time, clock, ENABLE_AT + settle)
     first = ringmeter.first_crossing(list(time), list(clock), 0.5 * (np.max(clock) + np.min(clock)), after=ENABLE_AT)
     return current, frequency, (first - ENABLE_AT) * frequency
 
 
-def ring_points(folder, ring, supply, middle, levels):
+def ring_points(folder, ring, supply, middle, levels, record=RECORD):
     """Currents, frequencies and first-edge phases of one ring at one supply."""
     currents, frequencies, phases = [], [], []
     for index, factor in enumerate(levels):
-        current, frequency, phase = read_run(folder, ring, supply, index)
+        current, frequency, phase = read_run(folder, ring, supply, index, record)
         wanted = factor * middle
         if abs(current / wanted - 1) > LEVEL_TOLERANCE:
             raise MeasureError(f"{run_file(ring, supply, index)}: the {ring} master carries {current:.4g} A "
@@ -502,7 +510,7 @@ def read_wake(folder):
     return time, rise, {ring: column(table, channel["master"]) for ring, channel in CHANNELS.items()}
 
 
-def parameters(folder, vdd, temperature, seed):
+def parameters(folder, vdd, temperature, seed, record=RECORD):
     """Model parameters of one sample from its block runs."""
     try:
         sweeps = {supply: read_sweep(folder, supply) for supply in SUPPLIES}
@@ -524,7 +532,7 @@ def parameters(folder, vdd, temperature, seed):
         if abs(corner - vdd) > 1e-6:
             raise MeasureError(f"the corner supply {vdd:g} V is not among the ring runs")
         for ring in CHANNELS:
-            currents, frequencies, ring_phases = ring_points(folder, ring, corner, middle[ring], LEVELS)
+            currents, frequencies, ring_phases = ring_points(folder, ring, corner, middle[ring], LEVELS, record)
             a, b = model_fit.ring_fit(currents, frequencies)
             phases[ring] = float(np.mean(ring_phases))
             for supply in SUPPLIES:
@@ -532,7 +540,7 @@ def parameters(folder, vdd, temperature, seed):
                 if supply == corner:
                     result[f"{ring}_a_{tag}"], result[f"{ring}_b_{tag}"] = a, b
                     continue
-                (current,), (frequency,), _ = ring_points(folder, ring, supply, middle[ring], (SUPPLY_LEVEL,))
+                (current,), (frequency,), _ = ring_points(folder, ring, supply, middle[ring], (SUPPLY_LEVEL,), record)
                 result[f"{ring}_a_{tag}"] = a * supply / corner
                 result[f"{ring}_b_{tag}"] = 1 / frequency - result[f"{ring}_a_{tag}"] / current
 

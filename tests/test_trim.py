@@ -139,14 +139,14 @@ def test_mean_frequency_needs_edges():
         trim.mean_frequency(np.arange(trim.MINIMUM_EDGES - 1) * 30e-9)
 
 
-def test_window_holds_seven_edges_of_a_slow_ring():
+def test_window_holds_six_edges_of_a_slow_ring():
     print("measuring an 18 MHz clock over the bench's ring window")
     time = np.arange(0.0, trim.STOP + 1e-13, 0.05e-9)
     phase = 2 * math.pi * 18e6 * np.clip(time - trim.ENABLE_AT, 0.0, None)
     clock = 0.5 * VDD * (1 + np.sin(phase))
     start = trim.ENABLE_AT + trim.SETTLE
     edges = [edge for edge in trim.ringmeter.crossings(list(time), list(clock), 0.5 * VDD) if edge >= start]
-    assert len(edges) >= 7
+    assert len(edges) >= 6
     assert trim.ring_frequency(time, clock, start) == pytest.approx(18e6, rel=1e-4)
 
 

@@ -623,6 +623,24 @@ gates, an upper bound. Which devices carry the noise has not been split. The dio
 set V_H and V_L at each ring are 0.5 by 0.5 µm, the smallest gates on the path, and are
 the first suspects, as they are for the rings' gain spread in the mismatch set.
 
+**The model read 1.5 LSB above the whole circuit at tt.** The first model bench run
+(tt, 27 °C, `signoff sim` of the model bench, 1973 CPU s) gave a model code of 1257 with
+its noise term and an ideal code of 1265.6, against 1264 from the whole circuit, whose
+own frequencies give 1264.02. Two causes were split. The noise term drew 8.6 LSB, while
+ngspice's devices are silent in transient, so the model now runs without noise for this
+comparison. Longer ring records (1 µs, first 0.35 µs skipped) moved the ideal code by
+0.1 LSB only. The block runs at reltol 1e-4 against the whole circuit at 1e-3 made the
+rest: block runs at 1e-3 give 1264.3 (by hand, same netlist). The model bench now runs
+its blocks at 1e-3, as the whole circuit does. The difference between the two
+tolerances, 0.12 % of the ratio at tt, is a numerical error that the whole-circuit rows
+carry too.
+
+**The sample set cost 2.7 CPU minutes a sample.** Eight ring runs of 0.65 µs at reltol
+1e-4 took about 160 CPU s a sample, or 160 CPU minutes for the 60 samples. At reltol
+1e-3 with 0.5 µs records a sample took 72 CPU s (by hand, tt), and its ratio moved by
+-0.08 % at 0 °C and -0.17 % at 100 °C, well inside the band of 1.03 to 1.94. The sample
+set now runs at 1e-3 with 0.55 µs records.
+
 **K from the resistors alone overcorrected the bow.** With K = -1.66e-3 per °C, taken from
 the kit's tc1 and tc2 of the two resistors, the model of the nominal tt circuit without
 noise, trimmed and read at 1.2 V, still erred by 1.22 °C. A least-squares fit of its
