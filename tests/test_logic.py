@@ -9,11 +9,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import logic  # noqa: E402
+import model_fit  # noqa: E402
 
 RUNNER = logic.ROOT / "model" / "dahrin_model_run.sv"
 CASES = Path(__file__).resolve().parent / "cases"
 TYPICAL = CASES / "model_typical.params"
-SUPPLIES = (1.08, 1.2, 1.32)
 
 BENCH_OUTPUT = """\
 logic_bench: conversion at 0 C (0.0 C, 1.20 V), CODE 1268, ideal 1268.110, DONE at 47.932 us
@@ -113,29 +113,10 @@ def read_parameters(path):
 
 
 def hand_ideal_code(parameters, temperature, supply):
-    """Return 1024 f_PTAT / f_REF of the settled, noiseless rings."""
-    dt = temperature - 50.0
-
-    def current(channel):
-        p = {key: parameters[f"{channel}_{key}"] for key in ("i0", "c1", "c2", "c3", "s1")}
-        return p["i0"] * (1 + p["c1"] * dt + p["c2"] * dt**2 + p["c3"] * dt**3) * (1 + p["s1"] * (supply - 1.2))
-
-    def parabola(channel, kind):
-        values = [parameters[f"{channel}_{kind}_1p08"], parameters[f"{channel}_{kind}_1p20"],
-                  parameters[f"{channel}_{kind}_1p32"]]
-        total = 0.0
-        for i, (node, value) in enumerate(zip(SUPPLIES, values)):
-            weight = 1.0
-            for j, other in enumerate(SUPPLIES):
-                if j != i:
-                    weight *= (supply - other) / (node - other)
-            total += weight * value
-        return total
-
-    def period(channel):
-        return parabola(channel, "a") / current(channel) + parabola(channel, "b")
-
-    return 1024.0 * period("ref") / period("ptat"), period("ref")
+    """Return 1024 f_PTAT / f_REF of the settled, noiseless rings, and the REF period."""
+    ref_period = model_fit.period(parameters, "ref",
+                                  model_fit.channel_current(parameters, "ref", temperature, supply), supply)
+    return 1024.0 * model_fit.frequency_ratio(parameters, temperature, supply), ref_period
 
 
 @pytest.fixture(scope="module")

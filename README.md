@@ -96,10 +96,16 @@ configuration.
 ## Commands
 
 You need the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice 45 with
-XSPICE, xschem, Verilator, Yosys, Icarus Verilog, OpenSTA (`sta`), Python 3 with numpy
-and pytest, and the sign-off command `signoff`. signoff is a tool that this project needs
+XSPICE, xschem, Magic, Netgen, KLayout, Verilator, Yosys, Icarus Verilog, OpenSTA (`sta`),
+OpenROAD with its flow scripts in `FLOW_HOME`, Python 3 with numpy, pytest and
+matplotlib, and the sign-off command `signoff`. signoff is a tool that this project needs
 and does not contain. It judges every row of the specification at the corners of the
-limits file, and only its last line SIGNOFF PASS means signed off.
+limits file, and only its last line SIGNOFF PASS means signed off. CI installs the Python
+packages into a virtual environment under `build/venv`, and the Makefile uses it when it
+is there:
+
+    python3 -m venv build/venv
+    build/venv/bin/python3 -m pip install numpy pytest klayout matplotlib
 
 Run one conversion at typical (tt, 1.2 V, 27 °C), which prints CODE, f_REF, f_PTAT and
 the time from EN to DONE (`t_done_us`):
