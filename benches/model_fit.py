@@ -19,9 +19,13 @@ WINDOW_PERIODS = 1024
 # gm / I is at most 1 / (n V_T), so the noise figure that it gives is an upper bound.
 SLOPE_FACTOR = 1.3
 
-# Skip the wake's first microseconds
-# The loops slew there, and the window opens only after the settle.
-WAKE_FIT_START = 3e-6
+# Fit the wake from 5 us after the enable
+# The window opens 6 to 8 us after EN at every corner, and only the tail from
+# there moves the count. At slow and 0 C the current still rises by 0.1 % when
+# the window opens, and a fit that also took the first microseconds missed
+# that tail. The model holds the current above a floor before the window,
+# where a steep fit would run below zero.
+WAKE_FIT_START = 5e-6
 WAKE_FLOOR = 1e-6
 
 NAMES = tuple(

@@ -16,6 +16,7 @@ module dahrin_model (
   localparam int PTAT = 1;
   localparam int PARAMETER_COUNT = 31;
   localparam real NOISE_SCALE = 1.0e6;
+  localparam real WAKE_FLOOR = 0.1;
 
   // Condition
   real temperature_c = 27.0;
@@ -145,9 +146,13 @@ module dahrin_model (
   endfunction
 
   // Current during the wake, I_X(t)
+  // The wake is fitted from the window on. A steep rise fitted there can run
+  // below zero near the enable, so the factor is held at WAKE_FLOOR, which
+  // moves only the settle and the time to DONE.
   function automatic real current(input int channel, input real t_ns);
-    return settled_current(channel)
-        * (1.0 + wake_error[channel] * $exp(-(t_ns - t_enable_ns) * 1.0e-9 / wake_tau[channel]));
+    real factor;
+    factor = 1.0 + wake_error[channel] * $exp(-(t_ns - t_enable_ns) * 1.0e-9 / wake_tau[channel]);
+    return settled_current(channel) * (factor > WAKE_FLOOR ? factor : WAKE_FLOOR);
   endfunction
 
   // Parabola through the values at 1.08, 1.2 and 1.32 V

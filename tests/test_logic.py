@@ -152,6 +152,21 @@ def test_runner_ideal_code(runner):
         assert float(words[4]) == pytest.approx(t_done_us, rel=0.01)
 
 
+def test_runner_takes_a_steep_wake(runner, tmp_path):
+    print("converting with a wake fit of -10 at the enable and a 0.5 us time constant")
+    lines = [line for line in TYPICAL.read_text().splitlines()
+             if not line.startswith(("ref_wake_error ", "ref_wake_tau "))]
+    steep = tmp_path / "steep.params"
+    steep.write_text("\n".join(lines + ["ref_wake_error -10", "ref_wake_tau 0.5e-6"]) + "\n")
+    result = run_runner(runner, steep, "25 1.2\n")
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = next(line.split() for line in result.stdout.splitlines() if line.startswith("conversion "))
+    ideal, ref_period = hand_ideal_code(read_parameters(steep), 25.0, 1.2)
+    assert abs(int(words[3]) - ideal) <= 1.0
+    # The slow start stretches the settle, so DONE comes later than with a settled current
+    assert float(words[4]) > (read_parameters(steep)["ref_start_delay"] + 1153 * ref_period) * 1e6
+
+
 @pytest.mark.parametrize("change", ["missing", "repeated", "unknown", "garbled"])
 def test_runner_bad_parameters_fail(runner, change):
     print(f"loading a parameter file with a {change} name or value")

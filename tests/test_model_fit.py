@@ -128,6 +128,24 @@ def test_wake_of_known_exponential(error):
     assert tau == pytest.approx(4e-6, rel=1e-2)
 
 
+def test_steep_rise_is_fitted_from_the_window():
+    print("fitting a rise of 1 us time constant that is still 0.4 % low at 6 us")
+    time = np.linspace(0, 61e-6, 6101)
+    current = 0.5e-6 * (1 - 20.0 * np.exp(-(time - 1e-6) / 1.0e-6))
+    error, tau = model_fit.wake_fit(time, current, 1e-6)
+    assert error == pytest.approx(-20.0, rel=0.05)
+    assert tau == pytest.approx(1.0e-6, rel=0.02)
+
+
+def test_early_rise_is_left_out():
+    print("fitting a wake that rises fast and then settles slowly from above")
+    time = np.linspace(0, 61e-6, 6101)
+    current = 0.5e-6 * (1 - 10 * np.exp(-(time - 1e-6) / 0.3e-6) + 4e-4 * np.exp(-(time - 1e-6) / 8e-6))
+    error, tau = model_fit.wake_fit(time, current, 1e-6)
+    assert error == pytest.approx(4e-4, rel=0.1)
+    assert tau == pytest.approx(8e-6, rel=0.1)
+
+
 def test_settled_wake_gives_no_error():
     print("fitting a flat wake")
     time = np.linspace(0, 61e-6, 1221)

@@ -641,6 +641,19 @@ carry too.
 -0.08 % at 0 °C and -0.17 % at 100 °C, well inside the band of 1.03 to 1.94. The sample
 set now runs at 1e-3 with 0.55 µs records.
 
+**The wake fit gave a negative current at slow.** In the whole CI run of 0b7f55a, stopped
+after 61 minutes, the model bench at slow and 7 of the 20 slow samples of the trim bench
+failed in Icarus with a negative REF current. At slow the core's current still rises by
+7 % 2.4 µs after the enable, with a time constant near 0.5 µs, and then settles slowly
+from about 1e-4 above. The fit took its points from 3 µs on, so it followed the rise, and
+its exponential ran to about -10 at the enable. The fit now starts 5 µs after the enable,
+since the window opens 6 to 8 µs after EN at every corner, and the model holds the wake
+factor above 0.1 before the window, which moves only the settle and the time to DONE. In
+5 of those slow samples the rise is still 0.04 to 0.15 % short when the window opens, so
+the fit still follows it there. The fit's settled current is the mean of the record's
+last 10 %, which reads a tail of 30 µs time constant a little high and its time constant
+a little short (tests of the fit).
+
 **K from the resistors alone overcorrected the bow.** With K = -1.66e-3 per °C, taken from
 the kit's tc1 and tc2 of the two resistors, the model of the nominal tt circuit without
 noise, trimmed and read at 1.2 V, still erred by 1.22 °C. A least-squares fit of its
