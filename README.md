@@ -16,9 +16,13 @@ I_PTAT. Each current biases a ring oscillator, and the logic counts PTAT periods
 
     CODE = 1024 f_PTAT / f_REF
 
-V_E cancels from the ratio. f_REF is about 26 MHz at typical, and f_PTAT / f_REF is about
-1.37 at 50 °C, so the rings stay clear of 1:1 and 2:1 lock at every corner. A two-point
-trim at 25 and 85 °C maps CODE to temperature.
+V_E cancels from the ratio. The plan puts f_REF near 26 MHz at typical and f_PTAT / f_REF
+near 1.37 at 50 °C, so that the rings stay clear of 1:1 and 2:1 lock; the extracted core
+with schematic rings runs at 24.5 MHz and 1.23 at tt and 27 °C. A two-point trim at 25 and
+85 °C maps CODE to temperature with the Python package `dahrin_trim`. A real-number
+SystemVerilog model (`model/`) takes its parameters from block simulations and carries
+the logic's RTL. The user guide, with the trim procedure, the tester file and every
+figure, is the datasheet (`doc/datasheet.md`).
 
 ## Block diagram
 
@@ -146,8 +150,11 @@ elements start on their own current, and the first conversion is valid once they
 | `spice/` | current_core, dahrin_analog (with estimated wire loads) and the co-simulated dahrin_logic |
 | `rtl/` | reference_divider, ptat_counter, conversion_control, dahrin_logic and its d_cosim wrapper |
 | `syn/` | Yosys synthesis onto sg13g2_stdcell |
-| `benches/` | ngspice decks, one a row, and the measurement scripts |
+| `flow/` | the OpenROAD flow of dahrin_logic: its configuration, constraints and picture script |
+| `model/` | the real-number model and the runner that the benches drive |
+| `dahrin_trim/` | the trim procedure: tester file, fixed-point gain and offset, conversion to temperature |
+| `benches/` | ngspice decks, one a row, the measurement scripts, the model fit, and the logic bench and reset test |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design notes, the design review table and the crossing runs |
+| `doc/` | datasheet, design notes, the design review table, the crossing runs, and the plot script |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | tests of the measurement scripts, and planted faults |

@@ -587,6 +587,37 @@ and 0 °C stops), the slope at tt 2.394 against 2.279 LSB/°C, and the supply sh
 at tt and 1.03 °C at slow, where the schematic run stops. The whole configuration has not
 been run on the extracted core yet.
 
+## Stop at the skewed corners
+
+**The top run at sf stopped with "timestep too small" 6.1 µs after EN.** The crossing
+configuration now holds sf and fs at 1.2 V and 27 °C, and sf_low_cold (1.08 V, 0 °C) and
+fs_high_hot (1.32 V, 100 °C), all with typical passives. Its top_piece bench runs the top
+deck to 8 µs after EN. On the extracted core the piece stopped at sf at 8.090 µs and at
+sf_low_cold at 7.078 µs, and ran at both fs corners. On the schematic core it ran at all
+four, and a whole top run at sf reached DONE at 47.7 µs (0.17 LSB, 1263 CPU s). Both stops
+fall before WINDOW, in the middle of an edge of the reference ring, at different points of
+its cycle. No saved node does anything unusual before them. ngspice names no node, so no
+node voltage failed its tolerance, and this build does not say what refused the step.
+
+**The stop is a rare event, and reltol is the one lever found.** The sf piece ended with
+its print step, and with it the largest step, moved to any of six values from 1.97 to
+2.03 ns. It ended at reltol 1e-4. It also ended with the kit's gate current switched off in
+every lv device, in the rings alone or in the core alone, but the six step variants ended
+with gate current off too, so these runs do not show whether gate current takes part.
+Whole top runs at reltol 1e-3 with a 1.99 ns step reached DONE at sf (1630 CPU s) and
+sf_low_cold (1515 CPU s). That puts the stop at roughly one per 80 µs of conversion at sf,
+so the schematic core's 62 µs without a stop do not clear it. At reltol 1e-4 every run
+ended, and the top run at sf reached DONE at 47.8 µs with 0.09 LSB in 3263 CPU s. That
+matches the earlier stops at 5e-3 and at 1e-3 in the slope and supply benches. The top
+bench stays at 1e-3, because 1e-4 doubles its CPU time and sf is not a corner of the
+limits file. The device that refuses the step is still open. `make crossings` does not
+run the skewed corners or top_piece; run them with `signoff sim crossings/crossings.toml
+top_piece --corner sf`.
+
+**A private copy of the kit's model library ran the kit's models.** ngspice resolves a
+relative `.include` inside the copy against the kit's model folder, so the first run with
+gate current off used the kit's own models. A copy needs absolute include paths.
+
 ## Model and trim
 
 The trim bench fits the real-number model to each sample's own block runs (three .dc
