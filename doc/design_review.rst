@@ -209,8 +209,8 @@ Review of the first cut
      - risks CI's time limit
      - Benches are capped at 40 CPU minutes a run, and the mismatch set runs short
        block simulations.
-     - CI's own time. The last whole run took about 105 minutes on 8 cores, and the fast
-       top runs and the powerdown run took more than 40 CPU minutes, so both limits are
+     - CI's own time. The whole run of 4ecd2f9 took 87 minutes on 8 cores, the top runs
+       23.6 to 31.6 CPU minutes each and the model runs 24 to 30, so the time limit stands
        on the pending list.
    * - 20
      - The leaf schematics were grids of devices joined by labels, so no topology could be

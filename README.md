@@ -54,48 +54,69 @@ rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it
 ## Results
 
 Each figure comes from the whole CI run (`.ci/run` on a clean clone, empty HOME) of
-commit 2648543, which took 88 minutes on 8 cores and ended SIGNOFF PASS for current_core
-and SIGNOFF OPEN for dahrin. Every row of the macro is judged with the core extracted
-from its layout and the rings as schematics ("extracted" below). Corners are those of the
-specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast
-(ff, 1.32 V, bcs), at the temperatures that each row asks for. Rows that are unmet stand
-on the pending list (`signoff/pending`) with their reasons.
+commit 4ecd2f9, which took 87 minutes on 8 cores and ended SIGNOFF PASS for current_core
+and SIGNOFF FAIL for dahrin, on model_agreement alone; that row now stands on the pending
+list with its figure, so the same run ends SIGNOFF OPEN. Every row of the macro is judged
+with the core extracted from its layout and the rings as schematics ("extracted" below),
+or on the real-number model fitted to block runs of that circuit ("model"). Corners are
+those of the specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs)
+and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. The datasheet
+(`doc/datasheet.md`) has every figure with its margin, and the curves.
 
-| Row | Limit | Result | Source | Margin | State |
-|---|---|---|---|---|---|
-| function_typical | at most 2 LSB | 0.021 LSB, tt, 27 °C | extracted | 1.98 LSB | met |
-| function | at most 2 LSB | 0.034 to 0.74 LSB, every corner at 0 and 100 °C | extracted | 1.26 LSB | met |
-| conversion_time | at most 60 µs | 49.6 to 56.9 µs (worst at fast, 100 °C) | extracted | 3.1 µs | met |
-| code_slope | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | extracted | 0.86 LSB/°C | met |
-| supply_shift | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast) | extracted | | unmet |
-| wakeup | at most 20 µs | 3.18 to 6.55 µs, every corner at 0 and 100 °C | extracted | 13.5 µs | met |
-| supply_current | at most 20 µA | 17.79 µA, tt, 27 °C | extracted | 2.21 µA | met |
-| energy (stretch) | at most 1 nJ | 1.059 nJ, tt, 27 °C | extracted | | missed, gates nothing |
-| powerdown_current | at most 1 µA | 0.259 µA, fast, 100 °C | extracted | 0.741 µA | met |
-| logic_leakage (reported) | none | 0.0231 µA (fast Liberty at 1.32 V and −40 °C, the one the kit gives) | Liberty | | reported |
-| loop_ref_phase_margin | at least 45° | 66.8 to 71.3° | extracted | 21.8° | met |
-| loop_ptat_phase_margin | at least 45° | 70.6 to 75.7° | extracted | 25.6° | met |
-| startup_elements, startup_currents | at most 50 ms | 0.011 to 9.45 ms (worst at slow, 0 °C) | extracted | 40.5 ms | met |
-| ring_b_share (own) | within ±1 % | 17.2 to 31.9 %, every corner at 0 and 100 °C | schematic ring | | unmet |
-| ring_ratio_change (own) | within ±0.05 % | 1.0 to 4.7 %, every corner at 0 and 100 °C | schematic ring | | unmet |
-| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.701 to 2.058; 15 samples low, 3 high | extracted | | unmet |
-| lock_pull (own) | at most 20 % | 80.5 % (tt), 14.2 % (slow), 25.1 % (fast) | extracted | | unmet |
-| current_core DRC, LVS (own configuration) | clean, match | no violation; 97 devices and 7 ports match | layout | | met |
-| startup_currents (core's own configuration) | at most 50 ms | 0.012 to 9.45 ms (worst at slow, 0 °C) | extracted | 40.5 ms | met |
-| inaccuracy, model_agreement | 2.5 °C, 2 LSB | not built (trim, model) | | | pending |
-| logic rows | | not built (logic bench, reset test, flow) | | | pending |
+| Row | Limit | Result | Source | State |
+|---|---|---|---|---|
+| function_typical, function | at most 2 LSB | 0.021 LSB at tt; 0.034 to 0.74 LSB at every corner at 0 and 100 °C | extracted | met |
+| conversion_time | at most 60 µs | 49.6 to 56.9 µs (worst at fast, 100 °C) | extracted | met |
+| code_slope | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | extracted | met |
+| wakeup | at most 20 µs | 3.18 to 6.55 µs | extracted | met |
+| supply_current | at most 20 µA | 17.79 µA | extracted and Liberty | met |
+| energy (stretch) | at most 1 nJ | 1.059 nJ | extracted and Liberty | missed, gates nothing |
+| powerdown_current | at most 1 µA | 0.259 µA after an abort and a restart | extracted | met |
+| logic_leakage (reported) | none | 0.0615 µA (slow Liberty, 125 °C); 0.0231 µA (fast Liberty, -40 °C) | Liberty | reported |
+| loop phase margins | at least 45° | 66.8 to 75.7° | extracted | met |
+| startup_elements, startup_currents | at most 50 ms | 0.011 to 9.45 ms | extracted | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | RTL, netlist | met |
+| logic setup and hold slack, route violations | at least 0, 0 | 11.95 ns, 0.147 ns, 0 | routed logic | met |
+| model_agreement | within 2 LSB | 0 (tt), 1 (slow), 5 LSB (fast) | model and extracted | unmet at fast |
+| supply_shift | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast); the model's own 10.3, 3.0, 12.9 °C | extracted, model | unmet |
+| inaccuracy | within ±2.5 °C | 25.4 °C worst; 5.9 °C read at 1.2 V alone | model | unmet |
+| ring_b_share, ring_ratio_change (own) | within ±1 %, ±0.05 % | 17.2 to 31.9 %, 1.0 to 4.7 % | schematic ring | unmet |
+| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.700 to 2.062; 15 samples low, 3 high | model | unmet |
+| lock_pull (own) | at most 20 % | 80.5 % (tt), 14.2 % (slow), 25.1 % (fast) | extracted | unmet |
+| current_core DRC, LVS and start-up (own configuration) | clean, match, 50 ms | no violation, 97 devices match, 0.012 to 9.45 ms | layout, extracted | met |
 
-Before this run the element and the mirrors were drawn as fingers in their schematics
-too: the first extracted core ran 8.5 % below its schematic, and a conversion at tt took
-55.4 µs (design notes, Element length sweep and Current core). The whole-circuit runs
-(top, power and power-down) take reltol 1e-3, which made a top run 1.6 times cheaper
-(design notes, CPU time of the whole-circuit run). In this run the top runs took 1497 to
-1988 CPU seconds each, under the 40 CPU minutes planned, but the whole CI took 88 minutes
-against the 75 planned. The planted circuit fault, the op-amp's Miller capacitor drawn at
-a quarter of its side in layout and schematic alike, is caught by the reference loop's
-phase margin row on the extracted core, and the planted layout fault, one quarter-copy
-finger of a converter mirror strapped to the bias copy's track, by LVS in the core's own
-configuration.
+The supply shift, the ring rows and the inaccuracy share one cause: the rings still run
+from VDD, and their period keeps a part b that does not scale with 1/I. The ring supply
+of the architecture is the fix and is not built yet. The planted faults are the op-amp's
+Miller capacitor drawn at a quarter of its side (caught by the reference loop's phase
+margin), one quarter-copy finger of a converter mirror on the wrong track (caught by LVS
+in the core's own configuration), and the window closed one REF count late (caught by the
+logic bench). The PTAT ring wired to ANALOG_EN in place of WINDOW, which moves the model
+bench's agreement figure, runs with `--release` only, because its rerun costs three more
+whole-circuit conversions at the end of CI.
+
+### CPU time
+
+The CPU time of each bench in that run, from the CPU time that each run prints where it
+prints one, and from its files' times otherwise (marked ~):
+
+| Bench | Runs | CPU minutes a run | Total |
+|---|---|---|---|
+| top | 7 | 23.6 to 31.6 | 192 |
+| model | 3 | 24.0 to 30.4 | 81 |
+| trim | 60 | 1.1 to 1.5 | 75 |
+| lock | 3 | ~19 to 20 of wall time, two ngspice runs at once | ~118 |
+| power | 1 | 27.1 | 27 |
+| supply | 3 | ~9.5 to 15.9 | ~39 |
+| wakeup | 6 | ~3.3 to 6.0 | ~27 |
+| slope | 3 | ~4.5 to 7.6 | ~19 |
+| ring_linearity | 6 | 2.6 to 3.2 | 18 |
+| powerdown | 1 | 2.5 | 2.5 |
+| flow | 1 | 0.8 | 0.8 |
+| loop, startup, logic | 13 | under 0.1 | under 1 |
+
+The whole run took 87 minutes against the 80 asked for, so that limit stands on the
+pending list.
 
 ## Commands
 

@@ -98,8 +98,85 @@ that start with `#` record the insertions behind it.
 
 ## Characteristics
 
-RESULTS
+Every figure below comes from the whole CI run of commit 4ecd2f9 (`.ci/run` on a clean
+clone with an empty HOME, 87 minutes on 8 cores), unless the row says otherwise. Corners
+are tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast (ff, 1.32 V, bcs),
+at the temperatures that each row asks for. "Extracted" means the current core extracted
+from its layout with the rings and the logic's buffers as schematics, and the logic
+co-simulated from its RTL. "Model" means the real-number model with its parameters
+fitted to block runs of that same circuit at the same corner. Rows marked unmet stand on
+the pending list (`signoff/pending`) with their reasons.
+
+| Figure | Limit | Value | Margin | Source | State |
+|---|---|---|---|---|---|
+| Code error against the same run's frequencies, tt, 27 °C | at most 2 LSB | 0.021 LSB | 1.98 LSB | extracted | met |
+| Code error, every corner at 0 and 100 °C | at most 2 LSB | 0.034 to 0.74 LSB | 1.26 LSB | extracted | met |
+| EN rising to DONE | at most 60 µs | 49.6 to 56.9 µs (worst at fast) | 3.1 µs | extracted | met |
+| Code slope, 0 to 100 °C | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | 0.86 LSB/°C | extracted | met |
+| Wake-up to 1 % of both ring frequencies | at most 20 µs | 3.18 to 6.55 µs | 13.5 µs | extracted | met |
+| Supply current while converting, tt, 27 °C | at most 20 µA | 17.79 µA (9.49 analog, 8.31 logic from OpenSTA) | 2.21 µA | extracted and Liberty | met |
+| Energy per conversion, tt (stretch) | at most 1 nJ | 1.059 nJ | | extracted and Liberty | missed, gates nothing |
+| Analog power-down current, fast, 100 °C, after an abort and a restart | at most 1 µA | 0.259 µA | 0.741 µA | extracted | met |
+| Analog current held after DONE and after EN falls (top runs) | | 0.001 to 0.26 µA | | extracted | printed |
+| Logic leakage from Liberty | reported | 0.0615 µA (slow view, 1.08 V, 125 °C); 0.0231 µA (fast view, 1.32 V, -40 °C) | | Liberty | reported |
+| Reference loop phase margin | at least 45° | 66.8 to 71.3° | 21.8° | extracted | met |
+| PTAT loop phase margin | at least 45° | 70.6 to 75.7° | 25.6° | extracted | met |
+| Element and current start-up from zero | at most 50 ms | 0.011 to 9.45 ms (worst at slow, 0 °C) | 40.5 ms | extracted | met |
+| Model against the whole circuit, 27 °C | within 2 LSB | 0 (tt), 1 (slow), 5 LSB (fast) | | model and extracted | unmet at fast |
+| Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast) | | extracted | unmet |
+| The model's own code shift, 27 °C | | 10.3 (tt), 3.0 (slow), 12.9 °C (fast) | | model | printed |
+| Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 25.4 °C worst | | model | unmet |
+| Inaccuracy read at 1.2 V alone | | 2.4 to 5.9 °C | | model | printed |
+| Inaccuracy without the noise term | | 2.8 to 23.2 °C | | model | printed |
+| Inaccuracy with the linear formula only | | 5.1 to 26.1 °C | | model | printed |
+| Noise of each ring's frequency a conversion, from .noise | | 0.19 to 0.25 % rms | | estimate | printed |
+| f_PTAT / f_REF at 0 and 100 °C over 20 samples | 1.03 to 1.94 (own rule) | 0.700 to 2.062 (18 of 60 samples outside) | | model | unmet |
+| Logic bench mismatches | 0 | 0 (329 checks) | | RTL with the model | met |
+| Unknown outputs after reset | 0 | 0 (RTL and synthesised netlist) | | Icarus | met |
+| Setup slack, slow and fast with 5 % derate | at least 0 | 11.95 ns | 11.95 ns | routed logic | met |
+| Hold slack, slow and fast with 5 % derate | at least 0 | 0.147 ns | 0.147 ns | routed logic | met |
+| Route and antenna violations | 0 | 0 | | routed logic | met |
+
+The inaccuracy is unmet because the rings still run from VDD, so the code moves with the
+supply, and because the noise estimate at the rings' local bias is large. Read at 1.2 V
+and without noise, the model of the nominal tt circuit errs by 0.37 °C after trim (design
+notes, Model and trim). The ring supply of the architecture (Ring supply) is the fix, and
+it is not built yet.
+
+The noise figure is an estimate, because ngspice's devices make no noise in a transient.
+It comes from a .noise run of each sample's own circuit with the rings stopped, at each
+ring's two local bias nodes, weighted as it is seen from one conversion to the next and
+converted to current with the weak-inversion gm / I of the transmission gates, which
+makes it an upper bound. It enters the model as a seeded random term a conversion.
+
+The model takes each ring's period as T = a / I + b. At the corner's supply, a and b come
+from two currents; at the other two supplies, b comes from one current and a is scaled in
+proportion to the supply. The rings' own change with temperature at a fixed current is
+taken at the corner's temperature only, so the model's curvature over 0 to 100 °C leaves
+it out.
 
 ## Curves
 
-CURVES
+CODE against temperature at 1.2 V, every corner and sample (model, trim bench of the
+whole CI run of 4ecd2f9):
+
+![CODE against temperature](plots/code_vs_temperature.png)
+
+Error after the two-point trim at 25 and 85 °C, read at 1.08, 1.2 and 1.32 V, every
+corner and sample, with the full formula and with the linear formula only (model, same
+run):
+
+![Error after trim](plots/trim_error.png)
+
+Analog supply current over one conversion at tt and 27 °C, averaged over 100 ns (extracted
+core, power bench of the same run):
+
+![Supply current](plots/supply_current.png)
+
+The drawn current core (Magic) and the routed logic (OpenROAD flow):
+
+![Current core layout](plots/current_core_layout.png)
+![Routed logic](plots/dahrin_logic_routed.png)
+
+`make plots` remakes the three curves with `doc/plots.py` from the last whole sign-off run
+in `build/signoff/dahrin`.

@@ -672,6 +672,14 @@ carry too.
 -0.08 % at 0 °C and -0.17 % at 100 °C, well inside the band of 1.03 to 1.94. The sample
 set now runs at 1e-3 with 0.55 µs records.
 
+**The model misses the whole circuit by 5 LSB at fast.** In the whole CI run of 4ecd2f9
+the model bench read 0 LSB at tt, 1 LSB at slow and 5 LSB at fast (model 1515, whole
+circuit 1510, at 27 °C). At fast the model's f_REF is 0.38 % and its f_PTAT 0.72 % above
+the whole circuit's own frequencies. The model's rings come from runs of one ring at a time,
+with the other stopped, while in the whole circuit both run through the window on one core
+and one supply, and the lock bench sees them pull each other most at fast and tt. Whether
+that is the cause is not yet split, and the row stands on the pending list.
+
 **The wake fit gave a negative current at slow.** In the whole CI run of 0b7f55a, stopped
 after 61 minutes, the model bench at slow and 7 of the 20 slow samples of the trim bench
 failed in Icarus with a negative REF current. At slow the core's current still rises by
