@@ -91,8 +91,8 @@ of the architecture is the fix and is not built yet. The planted faults are the 
 Miller capacitor drawn at a quarter of its side (caught by the reference loop's phase
 margin), one quarter-copy finger of a converter mirror on the wrong track (caught by LVS
 in the core's own configuration), and the window closed one REF count late (caught by the
-logic bench). The PTAT ring wired to ANALOG_EN in place of WINDOW, which moves the model
-bench's agreement figure, runs with `--release` only, because its rerun costs three more
+logic bench). The WINDOW output buffer fed from ANALOG_EN, which moves the model bench's
+agreement figure, runs with `--release` only, because its rerun costs three more
 whole-circuit conversions at the end of CI.
 
 ### CPU time

@@ -680,6 +680,14 @@ with the other stopped, while in the whole circuit both run through the window o
 and one supply, and the lock bench sees them pull each other most at fast and tt. Whether
 that is the cause is not yet split, and the row stands on the pending list.
 
+**The first model fault crashed the model bench.** The PTAT ring wired to ANALOG_EN in
+place of WINDOW, in dahrin_analog, also runs that ring through the model bench's wake-up
+run, whose step is held to 50 ns with the rings stopped, and that run stopped with
+"timestep too small" 2.8 µs after the enable (tt, by hand on a patched copy, 73 CPU s).
+signoff counts a crash as no catch. The fault is now the WINDOW output buffer fed from
+ANALOG_EN in the logic's SPICE level, which the block runs do not contain, so the model
+stays right and the whole circuit counts PTAT edges through the settle.
+
 **The wake fit gave a negative current at slow.** In the whole CI run of 0b7f55a, stopped
 after 61 minutes, the model bench at slow and 7 of the 20 slow samples of the trim bench
 failed in Icarus with a negative REF current. At slow the core's current still rises by
