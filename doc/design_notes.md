@@ -686,7 +686,10 @@ run, whose step is held to 50 ns with the rings stopped, and that run stopped wi
 "timestep too small" 2.8 µs after the enable (tt, by hand on a patched copy, 73 CPU s).
 signoff counts a crash as no catch. The fault is now the WINDOW output buffer fed from
 ANALOG_EN in the logic's SPICE level, which the block runs do not contain, so the model
-stays right and the whole circuit counts PTAT edges through the settle.
+stays right and the whole circuit counts PTAT edges through the settle. On a patched copy
+at tt (`signoff sim` of the model bench, 1567 CPU s) the model read 1264 and the whole
+circuit 1435, so model_agreement missed by 171 LSB. It runs only with `--release`, and was
+not run at slow or fast.
 
 **The wake fit gave a negative current at slow.** In the whole CI run of 0b7f55a, stopped
 after 61 minutes, the model bench at slow and 7 of the 20 slow samples of the trim bench
