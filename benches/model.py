@@ -11,7 +11,6 @@ import ringmeter  # noqa: E402
 import trim  # noqa: E402
 from ringmeter import MeasureError  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLY_LOW, SUPPLY_HIGH = model_fit.SUPPLIES[0], model_fit.SUPPLIES[-1]
 
 # Local slope from 10 C either side, as the supply bench takes it
@@ -71,7 +70,7 @@ def main():
         quiet = os.path.join(folder, "model_quiet.params")
         model_fit.write_parameters(quiet, dict(parameters, ref_noise_sigma=0.0, ptat_noise_sigma=0.0),
                                    "Dahrin model parameters without noise, written by benches/model.py")
-        binary = model_fit.compile_runner(ROOT, folder)
+        binary = model_fit.compile_runner(folder)
         figures = model_figures(model_fit.run_model(binary, folder, quiet, model_conditions(temperature, vdd), seed))
 
         # run the whole circuit

@@ -7,6 +7,8 @@ import subprocess
 
 import numpy as np
 
+import logic
+
 MIDDLE_C = 50.0
 NOMINAL_V = 1.2
 SUPPLIES = (1.08, 1.2, 1.32)
@@ -28,26 +30,25 @@ SLOPE_FACTOR = 1.3
 WAKE_FIT_START = 5e-6
 WAKE_FLOOR = 1e-6
 
+
+def supply_tag(supply):
+    return f"{supply:.2f}".replace(".", "p")
+
+
 NAMES = tuple(
     f"{channel}_{name}" for channel in CHANNELS for name in ("i0", "c1", "c2", "c3", "s1")
 ) + tuple(
-    f"{channel}_{kind}_{supply_tag}" for channel in CHANNELS for kind in ("a", "b")
-    for supply_tag in ("1p08", "1p20", "1p32")
+    f"{channel}_{kind}_{supply_tag(supply)}" for channel in CHANNELS for kind in ("a", "b")
+    for supply in SUPPLIES
 ) + tuple(
     f"{channel}_{name}" for channel in CHANNELS for name in ("wake_error", "wake_tau")
 ) + ("ref_start_delay", "ptat_start_fraction", "ref_noise_sigma", "ptat_noise_sigma", "seed")
 
-RUNNER_FILES = ("model/dahrin_model.sv", "model/dahrin_model_run.sv", "rtl/ripple_counter.sv",
-                "rtl/reference_divider.sv", "rtl/ptat_counter.sv", "rtl/conversion_control.sv",
-                "rtl/dahrin_logic.sv")
+RUNNER = logic.ROOT / "model" / "dahrin_model_run.sv"
 
 
 class FitError(Exception):
     pass
-
-
-def supply_tag(supply):
-    return f"{supply:.2f}".replace(".", "p")
 
 
 def current_fit(temperatures, currents):
@@ -225,9 +226,9 @@ def write_parameters(path, parameters, comment):
             handle.write(f"{name} {int(value)}\n" if name == "seed" else f"{name} {value:.9g}\n")
 
 
-def compile_runner(root, folder):
+def compile_runner(folder):
     binary = os.path.join(folder, "model_run.vvp")
-    sources = [os.path.join(root, name) for name in RUNNER_FILES]
+    sources = [str(path) for path in [logic.MODEL, RUNNER] + logic.RTL]
     result = subprocess.run(["iverilog", "-g2012", "-s", "dahrin_model_run", "-o", binary] + sources,
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:

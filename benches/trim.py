@@ -475,7 +475,7 @@ def read_run(folder, ring, supply, index, record=RECORD):
         raise MeasureError(f"{name}: the {ring} master current is not positive")
     clock = column(table, CHANNELS[ring]["clock"])
     frequency = ring_frequency(time, clock, ENABLE_AT + settle)
-    first = ringmeter.first_crossing(list(time), list(clock), 0.5 * (np.max(clock) + np.min(clock)), after=ENABLE_AT)
+    first = ringmeter.first_crossing(list(time), list(clock), ringmeter.midpoint(clock), after=ENABLE_AT)
     return current, frequency, (first - ENABLE_AT) * frequency
 
 
@@ -506,7 +506,7 @@ def read_wake(folder):
     if time[-1] < WAKE_STOP * (1 - 1e-6):
         raise MeasureError(f"{WAKE_FILE}: the run ended at {time[-1]:.4g} s, before {WAKE_STOP:.4g} s")
     enable = column(table, "v(analog_en)")
-    rise = ringmeter.first_crossing(list(time), list(enable), 0.5 * (np.max(enable) + np.min(enable)))
+    rise = ringmeter.first_crossing(list(time), list(enable), ringmeter.midpoint(enable))
     return time, rise, {ring: column(table, channel["master"]) for ring, channel in CHANNELS.items()}
 
 
@@ -647,7 +647,7 @@ def main():
         model_fit.write_parameters(path, result, f"Dahrin model parameters, written by benches/trim.py at "
                                    f"{os.environ.get('SIGNOFF_CORNER', 'a corner')}, seed {seed}")
         print("trim: running the model through the insertions and readings", file=sys.stderr)
-        binary = model_fit.compile_runner(ROOT, folder)
+        binary = model_fit.compile_runner(folder)
         rows = model_fit.run_model(binary, folder, path, trim_conditions(), seed)
         values.update(inaccuracy(rows, folder))
 
