@@ -438,7 +438,11 @@ def main(arguments=None):
                         help="step through every crossed simple ratio and write a Markdown table to PATH "
                              "({corner} is replaced by the corner's name)")
     parser.add_argument("--max-order", type=int, default=MAX_ORDER, help="largest p + q of a simple ratio")
-    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice processes at a time")
+    # Run the coupled phases side by side by default
+    # The bench starts last in CI, while its survey and estimates keep one or two
+    # cores busy, so the phases take the idle ones; its CPU time is the same.
+    parser.add_argument("--jobs", type=int, default=PHASES, choices=range(1, PHASES + 1),
+                        help="ngspice processes at a time")
     options = parser.parse_args(arguments)
 
     bench = None

@@ -1,5 +1,6 @@
 """Model against the whole circuit"""
 
+import concurrent.futures
 import os
 import resource
 import sys
@@ -16,12 +17,20 @@ SUPPLY_LOW, SUPPLY_HIGH = model_fit.SUPPLIES[0], model_fit.SUPPLIES[-1]
 # Local slope from 10 C either side, as the supply bench takes it
 SLOPE_SPAN_C = 10.0
 
-# Run the rings at the whole circuit's reltol, and longer than the trim bench
-# At tt the model from block runs at 1e-4 read 1.5 LSB above the whole circuit
-# at 1e-3, and from block runs at 1e-3 it read 0.3 LSB above, so the tolerance
-# moved the code and the model did not. Three runs a corner afford 1 us records.
+# Run the block runs at reltol 1e-4, as every bench but the whole-circuit ones
+# At reltol 1e-3 a ring alone at fast ran 0.23 % faster than at 1e-4, with the
+# step held to 0.5 ns, while the whole circuit at 1e-3 with its 2 ns step came
+# out near the 1e-4 figure. Blocks at 1e-3 gave codes 0, 0 and 5 LSB from the
+# whole circuit (tt, slow, fast), and at 1e-4 2, 0 and 2 LSB.
 RECORD = (0.35e-6, 1.0e-6)
-RELTOL = 1e-3
+RELTOL = 1e-4
+
+# Run each ring at 4 % either side of its current at the bench's temperature
+# The period is not quite a / I + b: at fast the chord through 0.85 and 1.15
+# of the 50 C current read the rings 0.06 % faster at their own current than
+# the chord through 0.96 and 1.04. The chord's error falls with the square of
+# the span, and 17 to 37 C move the PTAT current by 2.5 %.
+LEVELS = (0.96, 1.04)
 
 
 def model_conditions(temperature, vdd):
@@ -55,27 +64,35 @@ def main():
         netlist = trim.environment("SIGNOFF_NETLIST")
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-        # fit the model to this corner's block runs
-        print(f"model: block runs at {temperature:g} C", file=sys.stderr)
-        trim.run_ngspice(folder, trim.write_deck(folder, header, netlist, vdd, temperature, RECORD, RELTOL))
-        parameters = trim.parameters(folder, vdd, temperature, seed, RECORD)
-        path = os.path.join(folder, "model.params")
-        model_fit.write_parameters(path, parameters, "Dahrin model parameters, written by benches/model.py at "
-                                   f"{os.environ.get('SIGNOFF_CORNER', 'a corner')}, {temperature:g} C")
+        # start the whole circuit, and run the blocks beside it in a folder of their own
+        # Each run has its own .spiceinit, and the blocks take about a tenth
+        # of the whole circuit's time.
+        print(f"model: whole circuit and block runs at {temperature:g} C", file=sys.stderr)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            whole = pool.submit(power.run_ngspice, folder, power.write_deck(folder, header, netlist))
+            blocks = os.path.join(folder, "blocks")
+            os.makedirs(blocks, exist_ok=True)
+            plan = (temperature, LEVELS)
+            trim.run_ngspice(blocks, trim.write_deck(blocks, header, netlist, vdd, temperature, RECORD, RELTOL, plan))
+            parameters = trim.parameters(blocks, vdd, temperature, seed, RECORD, plan)
+            path = os.path.join(folder, "model.params")
+            model_fit.write_parameters(path, parameters, "Dahrin model parameters, written by benches/model.py at "
+                                       f"{os.environ.get('SIGNOFF_CORNER', 'a corner')}, {temperature:g} C")
 
-        # run the model without its noise term
-        # ngspice's devices are silent in transient, so the whole circuit's code
-        # carries no noise either. The noise stays in the trim bench's figure.
-        print("model: running the model in Icarus", file=sys.stderr)
-        quiet = os.path.join(folder, "model_quiet.params")
-        model_fit.write_parameters(quiet, dict(parameters, ref_noise_sigma=0.0, ptat_noise_sigma=0.0),
-                                   "Dahrin model parameters without noise, written by benches/model.py")
-        binary = model_fit.compile_runner(folder)
-        figures = model_figures(model_fit.run_model(binary, folder, quiet, model_conditions(temperature, vdd), seed))
+            # run the model without its noise term
+            # ngspice's devices are silent in transient, so the whole circuit's code
+            # carries no noise either. The noise stays in the trim bench's figure.
+            print("model: running the model in Icarus", file=sys.stderr)
+            quiet = os.path.join(folder, "model_quiet.params")
+            model_fit.write_parameters(quiet, dict(parameters, ref_noise_sigma=0.0, ptat_noise_sigma=0.0),
+                                       "Dahrin model parameters without noise, written by benches/model.py")
+            binary = model_fit.compile_runner(folder)
+            figures = model_figures(model_fit.run_model(binary, folder, quiet, model_conditions(temperature, vdd),
+                                                        seed))
 
-        # run the whole circuit
-        print("model: running the whole circuit", file=sys.stderr)
-        power.run_ngspice(folder, power.write_deck(folder, header, netlist))
+            # wait for the whole circuit
+            print("model: waiting for the whole circuit", file=sys.stderr)
+            whole.result()
         circuit = ringmeter.top(folder)
     except (MeasureError, model_fit.FitError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -24,6 +24,11 @@ COLD_C, MIDDLE_C, HOT_C = 0.0, 50.0, 100.0
 SUPPLIES = model_fit.SUPPLIES
 LEVELS = (0.85, 1.15)
 SUPPLY_LEVEL = 1.0
+
+# The ring levels are factors of each channel's current at a reference
+# temperature and 1.2 V. The trim spans 0 to 100 C about the middle; the model
+# bench reads one temperature, where its levels lie close about the current.
+TRIM_PLAN = (MIDDLE_C, LEVELS)
 ENABLE_AT = 20e-9
 
 # Skip the first 0.2 us of each ring run, while the ring's local bias
@@ -31,7 +36,7 @@ ENABLE_AT = 20e-9
 # corner's reference ring at the low level) still puts six edges in the
 # window. Each ring runs alone, at two levels at the corner supply, where a
 # and b of its period are fitted and the ratio figures are read, and at the
-# middle level at each other supply. Both rings together took twice as long
+# reference current at each other supply. Both rings together took twice as long
 # as one alone.
 SETTLE = 0.2e-6
 STOP = 0.55e-6
@@ -121,15 +126,15 @@ set wr_vecnames
 option reltol={reltol}
 save v(analog_en) {clocks} {probes}
 {sweeps}
-* read each channel at the middle temperature
+* read each channel at the reference temperature
 * Keep the currents in variables, since a vector lives only in the plot of
 * the analysis that made it.
-option temp={middle}
+option temp={reference}
 op
 let current = {ref_master}
-set ref_middle = $&current
+set ref_base = $&current
 let current = {ptat_master}
-set ptat_middle = $&current
+set ptat_base = $&current
 option temp={temp}
 {levels}
 * wake both channels, rings stopped
@@ -178,9 +183,9 @@ set ptat_here = $&current
 """
 
 INJECT = """
-* set each master to {factor} times its middle current
-let inject_ref = {factor} * $ref_middle - $ref_here
-let inject_ptat = {factor} * $ptat_middle - $ptat_here
+* set each master to {factor} times its reference current
+let inject_ref = {factor} * $ref_base - $ref_here
+let inject_ptat = {factor} * $ptat_base - $ptat_here
 alter iinject_ref dc = $&inject_ref
 alter iinject_ptat dc = $&inject_ptat
 """
@@ -210,8 +215,8 @@ def run_file(ring, supply, index):
     return f"trim_{ring}_{model_fit.supply_tag(supply)}_{index + 1}.txt"
 
 
-def supply_levels(supply, vdd):
-    return LEVELS if abs(supply - vdd) < 1e-6 else (SUPPLY_LEVEL,)
+def supply_levels(supply, vdd, levels=LEVELS):
+    return levels if abs(supply - vdd) < 1e-6 else (SUPPLY_LEVEL,)
 
 
 def noise_file(ring, node):
@@ -297,7 +302,7 @@ def master_expressions(cells_text, own_core=os.path.join(ROOT, "spice", "current
         raise MeasureError(str(error)) from error
 
 
-def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=SAMPLE_RELTOL):
+def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=SAMPLE_RELTOL, plan=TRIM_PLAN):
     # A current source on the top of each array moves that channel's master
     # current, since the op-amp holds the array at V_E and the follower carries
     # the array current plus the source's. Every analysis shares one netlist
@@ -342,7 +347,7 @@ def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=
     levels = ""
     for supply in SUPPLIES:
         levels += SUPPLY.format(supply=supply) + LEVEL.format(supply=supply, **master_values)
-        for index, factor in enumerate(supply_levels(supply, vdd)):
+        for index, factor in enumerate(supply_levels(supply, vdd, plan[1])):
             levels += INJECT.format(factor=factor)
             for ring, other in (("ref", "ptat"), ("ptat", "ref")):
                 levels += RUN.format(ring=ring, other=other, supply=supply, enable_at=f"{ENABLE_AT:g}",
@@ -359,7 +364,7 @@ def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=
         header=header, netlist=netlist, own_core=own_core, analog=analog, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
         instance=instance, ref_top=CHANNELS["ref"]["top"], ptat_top=CHANNELS["ptat"]["top"],
         clocks=clocks, probes=probes, let_masters=let_masters, masters=masters, sweeps=sweeps,
-        middle=f"{MIDDLE_C:g}", temp=f"{temperature:g}", levels=levels, noise=noise,
+        reference=f"{plan[0]:g}", temp=f"{temperature:g}", levels=levels, noise=noise,
         supply_here=SUPPLY.format(supply=vdd), wake_at=f"{WAKE_AT:g}", wake_stop=f"{WAKE_STOP:g}",
         wake_step=f"{WAKE_STEP:g}", wake_file=WAKE_FILE, reltol=f"{reltol:g}", **master_values)
     path = os.path.join(folder, "trim.sp")
@@ -437,10 +442,13 @@ def first_order_ppm(temperatures, values):
 
 
 def current_at(temperatures, currents, temperature):
-    matches = np.flatnonzero(np.isclose(temperatures, temperature, atol=1e-6))
-    if matches.size != 1:
-        raise MeasureError(f"the sweep holds no single point at {temperature:g} C")
-    return float(currents[matches[0]])
+    """A sweep's current at one temperature, linear between its points."""
+    temperatures = np.asarray(temperatures, dtype=float)
+    if temperatures.size < 2 or not np.all(np.diff(temperatures) > 0):
+        raise MeasureError("the sweep's temperatures do not rise")
+    if not temperatures[0] - 1e-6 <= temperature <= temperatures[-1] + 1e-6:
+        raise MeasureError(f"{temperature:g} C lies outside the sweep")
+    return float(np.interp(temperature, temperatures, np.asarray(currents, dtype=float)))
 
 
 def read_sweep(folder, supply):
@@ -479,12 +487,12 @@ def read_run(folder, ring, supply, index, record=RECORD):
     return current, frequency, (first - ENABLE_AT) * frequency
 
 
-def ring_points(folder, ring, supply, middle, levels, record=RECORD):
+def ring_points(folder, ring, supply, reference, levels, record=RECORD):
     """Currents, frequencies and first-edge phases of one ring at one supply."""
     currents, frequencies, phases = [], [], []
     for index, factor in enumerate(levels):
         current, frequency, phase = read_run(folder, ring, supply, index, record)
-        wanted = factor * middle
+        wanted = factor * reference
         if abs(current / wanted - 1) > LEVEL_TOLERANCE:
             raise MeasureError(f"{run_file(ring, supply, index)}: the {ring} master carries {current:.4g} A "
                                f"against {wanted:.4g} A, so the injection missed the array top")
@@ -510,29 +518,30 @@ def read_wake(folder):
     return time, rise, {ring: column(table, channel["master"]) for ring, channel in CHANNELS.items()}
 
 
-def parameters(folder, vdd, temperature, seed, record=RECORD):
+def parameters(folder, vdd, temperature, seed, record=RECORD, plan=TRIM_PLAN):
     """Model parameters of one sample from its block runs."""
+    reference_c, levels = plan
     try:
         sweeps = {supply: read_sweep(folder, supply) for supply in SUPPLIES}
         temperatures = sweeps[model_fit.NOMINAL_V][0]
         result = {"seed": seed}
-        middle = {}
+        reference = {}
         for ring in CHANNELS:
             nominal = sweeps[model_fit.NOMINAL_V][1][ring]
             for name, value in model_fit.current_fit(temperatures, nominal).items():
                 result[f"{ring}_{name}"] = value
             result[f"{ring}_s1"] = model_fit.supply_fit({supply: sweeps[supply][1][ring] for supply in SUPPLIES})
-            middle[ring] = current_at(temperatures, nominal, MIDDLE_C)
+            reference[ring] = current_at(temperatures, nominal, reference_c)
 
         # fit each ring's period at the corner supply, and b at the others
         # a follows the supply in proportion, as the charge a stage moves does,
-        # and b takes the rest of the period at the middle level.
+        # and b takes the rest of the period at the supply level.
         phases = {}
         corner = min(SUPPLIES, key=lambda supply: abs(supply - vdd))
         if abs(corner - vdd) > 1e-6:
             raise MeasureError(f"the corner supply {vdd:g} V is not among the ring runs")
         for ring in CHANNELS:
-            currents, frequencies, ring_phases = ring_points(folder, ring, corner, middle[ring], LEVELS, record)
+            currents, frequencies, ring_phases = ring_points(folder, ring, corner, reference[ring], levels, record)
             a, b = model_fit.ring_fit(currents, frequencies)
             phases[ring] = float(np.mean(ring_phases))
             for supply in SUPPLIES:
@@ -540,7 +549,7 @@ def parameters(folder, vdd, temperature, seed, record=RECORD):
                 if supply == corner:
                     result[f"{ring}_a_{tag}"], result[f"{ring}_b_{tag}"] = a, b
                     continue
-                (current,), (frequency,), _ = ring_points(folder, ring, supply, middle[ring], (SUPPLY_LEVEL,), record)
+                (current,), (frequency,), _ = ring_points(folder, ring, supply, reference[ring], (SUPPLY_LEVEL,), record)
                 result[f"{ring}_a_{tag}"] = a * supply / corner
                 result[f"{ring}_b_{tag}"] = 1 / frequency - result[f"{ring}_a_{tag}"] / current
 

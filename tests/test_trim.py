@@ -70,16 +70,17 @@ def sweep_currents(ref_ppm=0.0, ptat_ppm=2470.0):
     }
 
 
-def write_sample(folder, periods, ref_ppm=0.0, ptat_ppm=2470.0, vdd=VDD, supply_step=0.0):
+def write_sample(folder, periods, ref_ppm=0.0, ptat_ppm=2470.0, vdd=VDD, supply_step=0.0, plan=trim.TRIM_PLAN):
     """Sweeps, ring runs, wake and noise of a sample whose rings follow periods[ring](current, supply)."""
     currents = sweep_currents(ref_ppm, ptat_ppm)
     for supply in trim.SUPPLIES:
         write_sweep(folder, supply, {name: values * (1 + supply_step * (supply - 1.2))
                                      for name, values in currents.items()})
+    reference = {name: float(np.interp(plan[0], TEMPERATURES, values)) for name, values in currents.items()}
     middle = {name: float(values[10]) for name, values in currents.items()}
     for supply in trim.SUPPLIES:
-        for index, factor in enumerate(trim.supply_levels(supply, vdd)):
-            level = {name: factor * middle[name] for name in middle}
+        for index, factor in enumerate(trim.supply_levels(supply, vdd, plan[1])):
+            level = {name: factor * reference[name] for name in reference}
             for ring in trim.CHANNELS:
                 write_run(folder, ring, supply, index, level, 1 / periods[ring](level[ring], supply))
     write_wake(folder, middle)
@@ -209,6 +210,33 @@ def test_period_with_offset_and_supply_is_fitted(tmp_path, vdd):
     ref = period(1.6e-14, currents["ref"][0] * scale, vdd)
     ptat = period(1.5e-14, currents["ptat"][0] * scale, vdd)
     assert figures["ratio_0c"] == pytest.approx(ref / ptat, rel=2e-4)
+
+
+@pytest.mark.parametrize("temperature", [27.0, 85.0])
+def test_close_levels_about_one_temperature(tmp_path, temperature):
+    print(f"fitting rings run at 0.96 and 1.04 of their current at {temperature} C")
+    plan = (temperature, (0.96, 1.04))
+    periods = {"ref": lambda current, supply: 1.6e-14 / current + 8e-9,
+               "ptat": lambda current, supply: 1.5e-14 / current + 6e-9}
+    write_sample(str(tmp_path), periods, plan=plan)
+    result = trim.parameters(str(tmp_path), VDD, 27.0, 1, trim.RECORD, plan)
+    assert result["ref_a_1p20"] == pytest.approx(1.6e-14, rel=5e-3)
+    assert result["ptat_b_1p20"] == pytest.approx(6e-9, rel=5e-2)
+    # the same runs read against the trim's plan miss their levels
+    with pytest.raises(MeasureError, match="injection"):
+        trim.parameters(str(tmp_path), VDD, 27.0, 1)
+
+
+def test_reference_current_between_sweep_points():
+    print("reading a sweep between its points, at its ends and outside it")
+    currents = 1e-6 * (1 + 0.01 * TEMPERATURES)
+    assert trim.current_at(TEMPERATURES, currents, 27.0) == pytest.approx(1.27e-6, rel=1e-12)
+    assert trim.current_at(TEMPERATURES, currents, 0.0) == pytest.approx(1e-6, rel=1e-12)
+    assert trim.current_at(TEMPERATURES, currents[::-1], 27.0) == pytest.approx(1.73e-6, rel=1e-12)
+    with pytest.raises(MeasureError):
+        trim.current_at(TEMPERATURES, currents, 101.0)
+    with pytest.raises(MeasureError):
+        trim.current_at(TEMPERATURES[::-1], currents, 27.0)
 
 
 def test_wake_noise_and_start_are_fitted(tmp_path):

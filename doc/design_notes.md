@@ -672,13 +672,39 @@ carry too.
 -0.08 % at 0 °C and -0.17 % at 100 °C, well inside the band of 1.03 to 1.94. The sample
 set now runs at 1e-3 with 0.55 µs records.
 
-**The model misses the whole circuit by 5 LSB at fast.** In the whole CI run of 4ecd2f9
+**The model missed the whole circuit by 5 LSB at fast.** In the whole CI run of 4ecd2f9
 the model bench read 0 LSB at tt, 1 LSB at slow and 5 LSB at fast (model 1515, whole
-circuit 1510, at 27 °C). At fast the model's f_REF is 0.38 % and its f_PTAT 0.72 % above
-the whole circuit's own frequencies. The model's rings come from runs of one ring at a time,
-with the other stopped, while in the whole circuit both run through the window on one core
-and one supply, and the lock bench sees them pull each other most at fast and tt. Whether
-that is the cause is not yet split, and the row stands on the pending list.
+circuit 1510, at 27 °C). At fast the model's f_REF was 0.38 % and its f_PTAT 0.72 % above
+the whole circuit's own frequencies over the window (20.936 and 30.867 MHz). Runs by hand
+at fast on that run's netlist, each ring alone or both together at the current of 27 °C
+(about 1 CPU minute each), split it:
+
+| Block run at fast, 27 °C | f_REF (MHz) | f_PTAT (MHz) | 1024 f_PTAT / f_REF |
+|---|---|---|---|
+| whole circuit, reltol 1e-3, step up to 2 ns (CI) | 20.936 | 30.867 | 1509.8 |
+| whole circuit, reltol 1e-3, step up to 1 ns | 20.935 | 30.865 | 1509.7 |
+| model from 0.85 and 1.15 of the 50 °C current, reltol 1e-3 (CI) | 21.017 | 31.091 | 1514.9 |
+| model from 0.96 and 1.04 of the 27 °C current, reltol 1e-3 | 21.005 | 31.071 | 1514.7 |
+| one ring alone at its own current, reltol 1e-3, step 0.5 ns | 20.992 | | |
+| one ring alone at its own current, reltol 1e-4, step 0.5 ns | 20.944 | 30.911 | 1511.3 |
+| both rings together, reltol 1e-4, step 0.5 ns | 20.960 | 30.944 | 1511.8 |
+| both rings together, reltol 1e-4, step 2 ns | 20.933 | 30.887 | 1510.9 |
+| both rings together, reltol 1e-3, step 2 ns | 20.802 | 30.592 | 1505.9 |
+| model from 0.96 and 1.04 of the 27 °C current, reltol 1e-4 | 20.953 | 30.929 | 1511.6 |
+
+The chord through 0.85 and 1.15 of the 50 °C current read the rings 0.06 % faster at
+their own current than the chord through 0.96 and 1.04 of it, so the period is not quite
+a / I + b, but that was a small part. The larger part was the tolerance: a ring alone at
+reltol 1e-3 ran 0.23 % faster than at 1e-4, while the whole circuit at 1e-3, whose steps
+the other ring and the logic set too, came out near the 1e-4 figure, and its step limit
+(1 or 2 ns) moved nothing. The rings pull each other by +0.07 % (REF) and +0.11 % (PTAT)
+when both run, which the model leaves out. The model bench now fits each ring at 0.96 and
+1.04 of its current at the bench's temperature, from block runs at reltol 1e-4, as every
+bench but the whole-circuit ones runs. From the block runs by hand against the whole
+circuit of the CI run of 4ecd2f9 it reads 1266 against 1264 at tt (2 LSB), 1142 against
+1142 at slow (0 LSB), and 1512 against 1510 at fast (`signoff sim` of the model bench,
+2 LSB, 1751 CPU s). The row is met with no margin at tt and fast: the whole circuit's
+reltol of 1e-3 costs about 0.1 % of the ratio, 1.5 LSB, against the converged block runs.
 
 **The first model fault crashed the model bench.** The PTAT ring wired to ANALOG_EN in
 place of WINDOW, in dahrin_analog, also runs that ring through the model bench's wake-up
