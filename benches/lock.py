@@ -43,6 +43,13 @@ ENABLE_AT = 0.1e-6
 # on the same time grid, so the free rings run as two uncoupled copies in one deck.
 MAX_STEP = 0.1e-9
 
+# Start the coupled phases beside an estimate once a measured free ratio lies
+# within 5000 ppm of the target, since the estimate then usually lands inside
+# the tolerance. In the whole CI run of 4ecd2f9 every corner's second estimate,
+# taken from a first one 2100 to 4100 ppm off, hit it. A missed estimate drops
+# its phases, which costs their CPU time once.
+SPECULATE_PPM = 5000.0
+
 SURVEY = {"settle": 1.5e-6, "window": 0.6e-6, "lead_in_ppm": 300.0}
 MEASURE = {"settle": 2.0e-6, "window": 1.0e-6, "lead_in_ppm": 100.0}
 
@@ -348,18 +355,48 @@ class Bench:
         self.survey_points = [(TEMPERATURE_COLD, cold), (TEMPERATURE_HOT, hot)]
         return cold, hot
 
+    def phase_delays(self, simple, ptat):
+        """PTAT start delays that step the relative phase q f_PTAT t through one turn."""
+        return [index / (PHASES * simple.denominator * ptat) for index in range(PHASES)]
+
+    def coupled_calls(self, temperature, delays):
+        """One call a phase; each returns its ratio and f_PTAT, or the error it met."""
+        def call(delay):
+            try:
+                return self.simulate("coupled", temperature, MEASURE, delay)
+            except MeasureError as error:
+                return error
+        return [lambda delay=delay: call(delay) for delay in delays]
+
     def lock(self, simple):
         """Free and coupled ratios 100 ppm above one simple ratio."""
         target = float(simple) * (1.0 + TARGET_OFFSET)
         points = list(self.survey_points)
+        measured = []
         temperature = next_temperature(points, target)
         label = f"{simple.numerator}:{simple.denominator}"
         for attempt in range(ESTIMATES):
-            progress(f"{label}, estimate {attempt + 1} of {ESTIMATES} at {temperature:.4f} C")
-            free, ptat = self.simulate("free", temperature, MEASURE)
+            near = [point for point in measured if abs(point[1] / target - 1.0) <= SPECULATE_PPM * 1e-6]
+            if near:
+                # start the phases now, timed from the nearest measured f_PTAT
+                nearest = min(near, key=lambda point: abs(point[1] - target))
+                delays = self.phase_delays(simple, nearest[2])
+                progress(f"{label}, estimate {attempt + 1} of {ESTIMATES} at {temperature:.4f} C, "
+                         f"with its {PHASES} phases beside it")
+                results = self.in_parallel([lambda: self.simulate("free", temperature, MEASURE)]
+                                           + self.coupled_calls(temperature, delays))
+                (free, ptat), runs = results[0], results[1:]
+            else:
+                progress(f"{label}, estimate {attempt + 1} of {ESTIMATES} at {temperature:.4f} C")
+                free, ptat = self.simulate("free", temperature, MEASURE)
+                delays, runs = None, None
             points.append((temperature, free))
+            measured.append((temperature, free, ptat))
             if abs(offset(free, simple) - TARGET_OFFSET) <= OFFSET_TOLERANCE:
                 break
+            if runs is not None:
+                progress(f"{label}: {offset(free, simple) * 1e6:.1f} ppm at {temperature:.4f} C misses the "
+                         f"tolerance, so its phases are dropped")
             temperature = next_temperature(points, target)
         else:
             raise MeasureError(f"{label}: the free ratio missed {TARGET_OFFSET * 1e6:.0f} "
@@ -367,9 +404,12 @@ class Bench:
                                f"{offset(free, simple) * 1e6:.1f} ppm at {points[-1][0]:.4f} C")
 
         # step the PTAT start through one turn of the relative phase q f_PTAT t
-        delays = [index / (PHASES * simple.denominator * ptat) for index in range(PHASES)]
-        runs = self.in_parallel([lambda delay=delay: self.simulate("coupled", temperature, MEASURE, delay)
-                                 for delay in delays])
+        if runs is None:
+            delays = self.phase_delays(simple, ptat)
+            runs = self.in_parallel(self.coupled_calls(temperature, delays))
+        for run in runs:
+            if isinstance(run, Exception):
+                raise run
         coupled = [ratio for ratio, _ in runs]
         for delay, ratio in zip(delays, coupled):
             progress(f"{label}, PTAT start {delay * 1e9:.3f} ns late, pull {pull_toward(free, ratio, simple):.2f} ppm")
@@ -438,10 +478,10 @@ def main(arguments=None):
                         help="step through every crossed simple ratio and write a Markdown table to PATH "
                              "({corner} is replaced by the corner's name)")
     parser.add_argument("--max-order", type=int, default=MAX_ORDER, help="largest p + q of a simple ratio")
-    # Run the coupled phases side by side by default
-    # The bench starts last in CI, while its survey and estimates keep one or two
-    # cores busy, so the phases take the idle ones; its CPU time is the same.
-    parser.add_argument("--jobs", type=int, default=PHASES, choices=range(1, PHASES + 1),
+    # Run an estimate and its coupled phases side by side by default
+    # The bench starts late in CI, while its survey and estimates keep one or two
+    # cores busy, so the phases take the idle ones.
+    parser.add_argument("--jobs", type=int, default=PHASES + 1, choices=range(1, PHASES + 2),
                         help="ngspice processes at a time")
     options = parser.parse_args(arguments)
 

@@ -318,9 +318,11 @@ Review of the corners work and the drawn core
      - risks CI's time limit
      - The power-down bench measures after an abort and a restart, with under 25 µs of
        transient. The top bench runs 2 µs past DONE, drops EN, and prints the current
-       held after DONE and after EN falls.
-     - ``powerdown`` and ``top`` benches, in CI. The CPU time of each bench is in the
-       README.
+       held after DONE and after EN falls. The model bench runs its blocks beside its
+       whole circuit, and the lock bench runs its coupled phases side by side, with its
+       row before the ring linearity rows so that it starts before them.
+     - ``powerdown``, ``top``, ``model`` and ``lock`` benches, in CI. The CPU time of
+       each bench and the whole run's time are in the README.
    * - 31
      - The plan said every simulation runs at reltol 1e-4, while the whole-circuit
        benches ran at 1e-3.
@@ -366,3 +368,27 @@ Review of the corners work and the drawn core
        smaller b, then a longer window at a higher f_REF.
      - ``inaccuracy`` row of the ``trim`` bench, with its linear-only, 1.2 V and
        noiseless figures, and the ``code_slope`` row, in CI.
+
+Review of the whole CI run before the model
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - At a skewed process corner within the specification's ranges (sf, 1.2 V, 27 °C),
+       the top bench stopped with "timestep too small" 6.1 µs after EN rose, before DONE.
+     - risks a corner that the limits file does not run
+     - None in the circuit. The stop came on the extracted core only, as a rare
+       numerical event in an edge of the reference ring; every run at reltol 1e-4
+       ended, and whole top runs at reltol 1e-3 reached DONE at sf and at sf, 1.08 V,
+       0 °C. The device that refuses the step is not found yet (design notes, Stop at
+       the skewed corners).
+     - The crossing configuration's sf, fs, sf_low_cold and fs_high_hot corners and its
+       top_piece bench, run by hand; not in CI.

@@ -399,3 +399,121 @@ def test_stepping_with_nothing_crossed(tmp_path):
     figures, failed = lock.step_crossings(SteppedBench(), [], str(tmp_path / "crossings.md"), "tt")
     assert not failed
     assert figures == {"crossed": 0, "pull_percent": 0.0}
+
+
+# estimates and coupled phases, on a bench whose runs are a known function of temperature
+
+class KnownBench(lock.Bench):
+    """A bench whose free ratio follows ratio(T), and whose coupled runs pull it by
+    pull_ppm(T, delay) toward the simple ratio 4:3; the coupled runs at the
+    temperatures in failing stop."""
+
+    def __init__(self, ratio, pull_ppm, failing=()):
+        super().__init__("/nowhere", "header.spice", "cells.spice", VDD, lock.PHASES + 1)
+        self.ratio, self.pull_ppm, self.failing = ratio, pull_ppm, failing
+        self.calls = []
+        self.survey_points = [(0.0, ratio(0.0)), (100.0, ratio(100.0))]
+
+    def simulate(self, mode, temperature, timing, ptat_delay=0.0):
+        self.calls.append((mode, round(temperature, 6), ptat_delay))
+        ptat = ptat_at(temperature)
+        if mode == "free":
+            return self.ratio(temperature), ptat
+        if any(abs(temperature - failed) < 1e-6 for failed in self.failing):
+            raise MeasureError("coupled run stopped")
+        return self.ratio(temperature) - 1e-6 * self.pull_ppm(temperature, ptat_delay) * 4 / 3, ptat
+
+
+def ptat_at(temperature):
+    return 30e6 * (1.0 + 0.002 * (temperature - 50.0))
+
+
+def delays_from(temperature):
+    return [index / (lock.PHASES * 3 * ptat_at(temperature)) for index in range(lock.PHASES)]
+
+
+def coupled_delays(bench):
+    return sorted(call[2] for call in bench.calls if call[0] == "coupled")
+
+
+def bowed(temperature):
+    """A parabola, which the third point of the estimates fits exactly."""
+    return 1.18 + 0.0022 * temperature + 2e-6 * temperature ** 2
+
+
+def wavy(temperature):
+    """A parabola with a small cubic term, which the second estimate misses by 34 ppm."""
+    return bowed(temperature) + 1e-8 * (temperature - 50.0) ** 3
+
+
+def phase_pull(temperature, delay, amplitude=30.0):
+    """A pull of amplitude (1 + cos) over the turn, read at the phase step that the delay is nearest."""
+    turn = round(delay * lock.PHASES * 3 * ptat_at(temperature)) / lock.PHASES
+    return amplitude * (1.0 + math.cos(2 * math.pi * turn))
+
+
+def coupled_temperatures(bench):
+    return [call[1] for call in bench.calls if call[0] == "coupled"]
+
+
+def offset_ppm(ratio, temperature):
+    return 1e6 * (ratio(temperature) / (4 / 3) - 1)
+
+
+def test_straight_ratio_hits_at_once_and_runs_its_phases_after():
+    print("checking a free ratio on a line, whose first estimate hits")
+    bench = KnownBench(lambda temperature: 1.18 + 0.0024 * temperature, phase_pull)
+    figures = bench.lock(Fraction(4, 3))
+    assert abs(figures["offset_ppm"] - 100.0) <= 20.0
+    assert [call[0] for call in bench.calls] == ["free"] + ["coupled"] * lock.PHASES
+    assert set(coupled_temperatures(bench)) == {round(figures["t_star_c"], 6)}
+    assert figures["pull_ppm"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_bowed_ratio_runs_its_phases_beside_the_second_estimate():
+    print("checking a bowed free ratio, whose second estimate carries the phases")
+    bench = KnownBench(bowed, phase_pull)
+    figures = bench.lock(Fraction(4, 3))
+    free = [call for call in bench.calls if call[0] == "free"]
+    assert len(free) == 2
+    assert 100.0 - lock.SPECULATE_PPM < offset_ppm(bowed, free[0][1]) < 80.0
+    assert abs(figures["offset_ppm"] - 100.0) <= 20.0
+    assert coupled_temperatures(bench) == [free[1][1]] * lock.PHASES
+    # the phases started beside the second estimate, timed from the first
+    assert coupled_delays(bench) == pytest.approx(delays_from(free[0][1]), rel=1e-12)
+    assert delays_from(free[0][1])[1] != pytest.approx(delays_from(free[1][1])[1], rel=1e-6)
+    assert figures["t_star_c"] == pytest.approx(free[1][1], abs=1e-6)
+    assert figures["pull_ppm"] == pytest.approx(60.0, rel=1e-6)
+
+
+def test_missed_estimate_drops_its_phases():
+    print("checking a second estimate that misses, whose phases must not be used")
+    pulls = {}
+
+    def pull_by_temperature(temperature, delay):
+        # each temperature pulls by its own amount, so runs from a dropped one would show
+        amplitude = pulls.setdefault(round(temperature, 6), 10.0 + 20.0 * len(pulls))
+        return phase_pull(temperature, delay, amplitude)
+
+    bench = KnownBench(wavy, pull_by_temperature)
+    figures = bench.lock(Fraction(4, 3))
+    free = [call[1] for call in bench.calls if call[0] == "free"]
+    assert len(free) == 3
+    assert abs(offset_ppm(wavy, free[1]) - 100.0) > 20.0
+    temperatures = coupled_temperatures(bench)
+    assert temperatures == [free[1]] * lock.PHASES + [free[2]] * lock.PHASES
+    assert coupled_delays(bench) == pytest.approx(sorted(delays_from(free[0]) + delays_from(free[1])), rel=1e-12)
+    assert figures["t_star_c"] == pytest.approx(free[2], abs=1e-6)
+    assert figures["pull_ppm"] == pytest.approx(2 * pulls[free[2]], rel=1e-6)
+    assert pulls[free[1]] != pulls[free[2]]
+
+
+def test_failed_phase_of_a_dropped_estimate_is_left_out():
+    print("checking that a stopped phase fails only at the estimate that is used")
+    probe = KnownBench(wavy, phase_pull)
+    probe.lock(Fraction(4, 3))
+    dropped, used = coupled_temperatures(probe)[0], coupled_temperatures(probe)[-1]
+    figures = KnownBench(wavy, phase_pull, failing=(dropped,)).lock(Fraction(4, 3))
+    assert figures["t_star_c"] == pytest.approx(used, abs=1e-6)
+    with pytest.raises(MeasureError, match="coupled run stopped"):
+        KnownBench(wavy, phase_pull, failing=(used,)).lock(Fraction(4, 3))

@@ -151,7 +151,11 @@ makes it an upper bound. It enters the model as a seeded random term a conversio
 
 The model takes each ring's period as T = a / I + b. At the corner's supply, a and b come
 from two currents; at the other two supplies, b comes from one current and a is scaled in
-proportion to the supply. The rings' own change with temperature at a fixed current is
+proportion to the supply. The trim bench takes the two currents at 0.85 and 1.15 of each
+channel's current at 50 °C, at reltol 1e-3, since it reads 0 to 100 °C over 60 samples;
+the model bench takes them at 0.96 and 1.04 of the current at its own temperature, at
+reltol 1e-4, since the period is not quite a / I + b and a ring alone at 1e-3 runs
+0.23 % fast (design notes, Model and trim). The rings' own change with temperature at a fixed current is
 taken at the corner's temperature only, so the model's curvature over 0 to 100 °C leaves
 it out.
 
