@@ -20,8 +20,8 @@ SLOPE_SPAN_C = 10.0
 # Run the block runs at reltol 1e-4, as every bench but the whole-circuit ones
 # At reltol 1e-3 a ring alone at fast ran 0.23 % faster than at 1e-4, with the
 # step held to 0.5 ns, while the whole circuit at 1e-3 with its 2 ns step came
-# out near the 1e-4 figure. Blocks at 1e-3 gave codes 0, 0 and 5 LSB from the
-# whole circuit (tt, slow, fast), and at 1e-4 2, 0 and 2 LSB.
+# out near a ring alone at 1e-4. Blocks at 1e-3 gave codes 0, 0 and 5 LSB from
+# the whole circuit (tt, slow, fast), and at 1e-4 2, 0 and 2 LSB.
 RECORD = (0.35e-6, 1.0e-6)
 RELTOL = 1e-4
 

@@ -491,6 +491,21 @@ With the slope and supply benches back at 1e-4, the whole CI run of 2648543 ende
 minutes, with every run under 40 CPU minutes (top 1497 to 1988 CPU s, power 1703 CPU s,
 power-down about 2010 s).
 
+**The lock bench ran last, alone, for 20 minutes.** In the whole CI run of 4ecd2f9 (87
+minutes) the three lock runs started at 64 to 65 minutes, after the ring linearity runs,
+and ended the run at 85.5 minutes; from 67 minutes on nothing else ran. Each lock run
+took 1766 CPU s in a chain of one survey (two free runs at once), two estimates one after
+the other and six coupled phases two at a time, so it kept one or two of eight cores
+busy. Replaying the run's start times and wall times through eight slots in the order of
+the rows gave the same 85.5 minutes, and 82.2 with the lock's row moved before the ring
+linearity rows. The lock's row now stands there, and its coupled phases start beside any
+estimate whose nearest measured free ratio lies within 5000 ppm of the target (every
+corner's second estimate hit its tolerance in that run, from first estimates 2100 to
+4100 ppm off). A lock run at tt (`signoff sim`, by hand) then took 12.1 minutes of wall
+time and 1602 CPU s, and read a pull of 77.3 % against 80.5 %, since its phases are now
+timed from the first estimate's f_PTAT, 0.4 % from the second's. The model bench runs its
+block runs beside its whole circuit in a folder of its own.
+
 ## Supply shift at slow
 
 **The code moved by 6.0 °C from 1.08 to 1.32 V at slow and 27 °C**, against 0.88 °C
@@ -683,6 +698,7 @@ at fast on that run's netlist, each ring alone or both together at the current o
 |---|---|---|---|
 | whole circuit, reltol 1e-3, step up to 2 ns (CI) | 20.936 | 30.867 | 1509.8 |
 | whole circuit, reltol 1e-3, step up to 1 ns | 20.935 | 30.865 | 1509.7 |
+| whole circuit, reltol 1e-4, step up to 2 ns (2706 CPU s) | 20.981 | 31.015 | 1513.7 |
 | model from 0.85 and 1.15 of the 50 °C current, reltol 1e-3 (CI) | 21.017 | 31.091 | 1514.9 |
 | model from 0.96 and 1.04 of the 27 °C current, reltol 1e-3 | 21.005 | 31.071 | 1514.7 |
 | one ring alone at its own current, reltol 1e-3, step 0.5 ns | 20.992 | | |
@@ -694,17 +710,20 @@ at fast on that run's netlist, each ring alone or both together at the current o
 
 The chord through 0.85 and 1.15 of the 50 °C current read the rings 0.06 % faster at
 their own current than the chord through 0.96 and 1.04 of it, so the period is not quite
-a / I + b, but that was a small part. The larger part was the tolerance: a ring alone at
-reltol 1e-3 ran 0.23 % faster than at 1e-4, while the whole circuit at 1e-3, whose steps
-the other ring and the logic set too, came out near the 1e-4 figure, and its step limit
-(1 or 2 ns) moved nothing. The rings pull each other by +0.07 % (REF) and +0.11 % (PTAT)
-when both run, which the model leaves out. The model bench now fits each ring at 0.96 and
-1.04 of its current at the bench's temperature, from block runs at reltol 1e-4, as every
-bench but the whole-circuit ones runs. From the block runs by hand against the whole
-circuit of the CI run of 4ecd2f9 it reads 1266 against 1264 at tt (2 LSB), 1142 against
-1142 at slow (0 LSB), and 1512 against 1510 at fast (`signoff sim` of the model bench,
-2 LSB, 1751 CPU s). The row is met with no margin at tt and fast: the whole circuit's
-reltol of 1e-3 costs about 0.1 % of the ratio, 1.5 LSB, against the converged block runs.
+a / I + b, but that was a small part. The larger part was the tolerance, which moves ring
+frequencies by tenths of a percent in ways that depend on what else sets the steps: a
+ring alone at reltol 1e-3 ran 0.23 % faster than at 1e-4, both rings together at 1e-3
+with 2 ns steps read 4 LSB low, and the whole circuit, whose steps the logic sets too,
+read 4 LSB lower at 1e-3 than at 1e-4, while its step limit (1 or 2 ns) moved nothing. The
+rings pull each other by +0.07 % (REF) and +0.11 % (PTAT) when both run, which the model
+leaves out. The model bench now fits each ring at 0.96 and 1.04 of its current at the
+bench's temperature, from block runs at reltol 1e-4, as every bench but the whole-circuit
+ones runs. From the block runs by hand against the whole circuit of the CI run of 4ecd2f9
+it reads 1266 against 1264 at tt (2 LSB), 1142 against 1142 at slow (0 LSB), and 1512
+against 1510 at fast (`signoff sim` of the model bench, 2 LSB, 1751 CPU s). The row is
+met with no margin at tt and fast, and its 2 LSB (0.13 %) lie inside the simulator's own
+spread over tolerances: the whole circuit at the row's reltol of 1e-3 and at 1e-4 differ
+by 4 LSB at fast. A tighter whole circuit would cost 1.7 times the CPU time.
 
 **The first model fault crashed the model bench.** The PTAT ring wired to ANALOG_EN in
 place of WINDOW, in dahrin_analog, also runs that ring through the model bench's wake-up
@@ -714,8 +733,11 @@ signoff counts a crash as no catch. The fault is now the WINDOW output buffer fe
 ANALOG_EN in the logic's SPICE level, which the block runs do not contain, so the model
 stays right and the whole circuit counts PTAT edges through the settle. On a patched copy
 at tt (`signoff sim` of the model bench, 1567 CPU s) the model read 1264 and the whole
-circuit 1435, so model_agreement missed by 171 LSB. It runs only with `--release`, and was
-not run at slow or fast.
+circuit 1435, so model_agreement missed by 171 LSB. With the model bench's blocks at
+0.96 and 1.04 of their current and reltol 1e-4, a patched copy missed by 169 LSB at tt
+(1266 against 1435, 1546 CPU s), 152 LSB at slow (1142 against 1294, 1366 CPU s) and
+199 LSB at fast (1512 against 1711, 1756 CPU s). It runs only with `--release`, since
+those 78 CPU minutes would follow every other bench in CI.
 
 **The wake fit gave a negative current at slow.** In the whole CI run of 0b7f55a, stopped
 after 61 minutes, the model bench at slow and 7 of the 20 slow samples of the trim bench
