@@ -478,10 +478,12 @@ def main(arguments=None):
                         help="step through every crossed simple ratio and write a Markdown table to PATH "
                              "({corner} is replaced by the corner's name)")
     parser.add_argument("--max-order", type=int, default=MAX_ORDER, help="largest p + q of a simple ratio")
-    # Run an estimate and its coupled phases side by side by default
-    # The bench starts late in CI, while its survey and estimates keep one or two
-    # cores busy, so the phases take the idle ones.
-    parser.add_argument("--jobs", type=int, default=PHASES + 1, choices=range(1, PHASES + 2),
+    # Run an estimate beside three coupled phases at a time by default
+    # The free run of two copies takes about as long as two phases, so the
+    # estimate and the six phases end together. With all seven at once, the
+    # three corners put 21 processes on 8 cores at the end of the whole CI run
+    # of b59e3ca, and the estimate took 656 s against about 290 s alone.
+    parser.add_argument("--jobs", type=int, default=4, choices=range(1, PHASES + 2),
                         help="ngspice processes at a time")
     options = parser.parse_args(arguments)
 

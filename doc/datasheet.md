@@ -98,8 +98,8 @@ that start with `#` record the insertions behind it.
 
 ## Characteristics
 
-Every figure below comes from the whole CI run of commit 4ecd2f9 (`.ci/run` on a clean
-clone with an empty HOME, 87 minutes on 8 cores), unless the row says otherwise. Corners
+Every figure below comes from the whole CI run of commit b59e3ca (`.ci/run` on a clean
+clone with an empty HOME, 74.3 minutes on 8 cores), unless the row says otherwise. Corners
 are tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast (ff, 1.32 V, bcs),
 at the temperatures that each row asks for. "Extracted" means the current core extracted
 from its layout with the rings and the logic's buffers as schematics, and the logic
@@ -122,9 +122,9 @@ the pending list (`signoff/pending`) with their reasons.
 | Reference loop phase margin | at least 45° | 66.8 to 71.3° | 21.8° | extracted | met |
 | PTAT loop phase margin | at least 45° | 70.6 to 75.7° | 25.6° | extracted | met |
 | Element and current start-up from zero | at most 50 ms | 0.011 to 9.45 ms (worst at slow, 0 °C) | 40.5 ms | extracted | met |
-| Model against the whole circuit, 27 °C | within 2 LSB | 0 (tt), 1 (slow), 5 LSB (fast) | | model and extracted | unmet at fast |
+| Model against the whole circuit, 27 °C | within 2 LSB | 2 (tt), 0 (slow), 2 LSB (fast) | 0 LSB | model and extracted | met |
 | Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast) | | extracted | unmet |
-| The model's own code shift, 27 °C | | 10.3 (tt), 3.0 (slow), 12.9 °C (fast) | | model | printed |
+| The model's own code shift, 27 °C | | 11.5 (tt), 3.1 (slow), 11.6 °C (fast) | | model | printed |
 | Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 25.4 °C worst | | model | unmet |
 | Inaccuracy read at 1.2 V alone | | 2.4 to 5.9 °C | | model | printed |
 | Inaccuracy without the noise term | | 2.8 to 23.2 °C | | model | printed |
@@ -162,7 +162,7 @@ it out.
 ## Curves
 
 CODE against temperature at 1.2 V, every corner and sample (model, trim bench of the
-whole CI run of 4ecd2f9):
+whole CI run of b59e3ca):
 
 ![CODE against temperature](plots/code_vs_temperature.png)
 

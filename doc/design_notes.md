@@ -506,6 +506,17 @@ time and 1602 CPU s, and read a pull of 77.3 % against 80.5 %, since its phases 
 timed from the first estimate's f_PTAT, 0.4 % from the second's. The model bench runs its
 block runs beside its whole circuit in a folder of its own.
 
+**Seven lock processes a corner crowded the end of the run.** The whole CI run of b59e3ca
+took 74.3 minutes (spec 4389 s), with the top runs at 19.0 to 25.6 CPU minutes and the
+lock runs starting at 50.5 minutes, before the ring linearity runs. The three lock runs
+still ended it, 22 minutes after they started: their surveys and first estimates ran
+beside the supply and wakeup runs (338 and 343 s against 250 and 290 s alone), and then
+each corner ran its second estimate and six phases at once, 21 processes on 8 cores, so
+the estimate took 656 s and each phase 436 s against about 290 and 125 s alone. Their CPU
+time rose to 2166 to 2395 s a run. The free run of two copies takes as long as two phases,
+so the lock bench now runs four processes at a time: the estimate and three phases, then
+the other three, which end with the estimate.
+
 ## Supply shift at slow
 
 **The code moved by 6.0 °C from 1.08 to 1.32 V at slow and 27 °C**, against 0.88 °C
