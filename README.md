@@ -101,26 +101,31 @@ at 1e-4 (design notes, Model and trim).
 
 ### CPU time
 
-The CPU time of each bench in that run, from the CPU time that each run prints where it
-prints one, and from its files' times otherwise (marked ~):
+The CPU time of each bench in the whole CI runs of b59e3ca and of b17aa1f (whose benches
+differ only in the lock bench's four processes at a time), from the CPU time that each
+run prints where it prints one, and from its files' times otherwise (marked ~). Both ran
+on the same 8-core machine on a clean clone, and every figure of the two runs is the
+same; in the second, every bench took about 35 % more CPU time, the top runs on the same
+deck included, so the machine ran slower.
 
-| Bench | Runs | CPU minutes a run | Total |
-|---|---|---|---|
-| top | 7 | 23.6 to 31.6 | 192 |
-| model | 3 | 24.0 to 30.4 | 81 |
-| trim | 60 | 1.1 to 1.5 | 75 |
-| lock | 3 | ~19 to 20 of wall time, two ngspice runs at once | ~118 |
-| power | 1 | 27.1 | 27 |
-| supply | 3 | ~9.5 to 15.9 | ~39 |
-| wakeup | 6 | ~3.3 to 6.0 | ~27 |
-| slope | 3 | ~4.5 to 7.6 | ~19 |
-| ring_linearity | 6 | 2.6 to 3.2 | 18 |
-| powerdown | 1 | 2.5 | 2.5 |
-| flow | 1 | 0.8 | 0.8 |
-| loop, startup, logic | 13 | under 0.1 | under 1 |
+| Bench | Runs | b59e3ca: CPU minutes a run | Total | b17aa1f: CPU minutes a run | Total |
+|---|---|---|---|---|---|
+| top | 7 | 19.0 to 25.6 | 156 | 25.8 to 35.6 | 213 |
+| model | 3 | 24.1 to 31.0 | 82 | 30.9 to 39.0 | 105 |
+| trim | 60 | 1.04 to 1.28 | 69 | 1.26 to 1.71 | 89 |
+| lock | 3 | 36.1 to 39.9 | 115 | 34.8 to 37.9 | 110 |
+| power | 1 | 22.1 | 22 | 30.2 | 30 |
+| supply | 3 | ~10.5 to 19.7 | ~46 | ~12.3 to 22.2 | ~53 |
+| wakeup | 6 | ~3.5 to 7.6 | ~32 | ~4.4 to 8.6 | ~38 |
+| slope | 3 | ~5.2 to 8.3 | ~21 | ~6.2 to 9.9 | ~25 |
+| ring_linearity | 6 | 2.8 to 3.4 | 19 | 3.0 to 3.8 | 21 |
+| powerdown | 1 | 2.1 | 2.1 | 3.0 | 3.0 |
+| flow | 1 | 0.9 | 0.9 | 1.1 | 1.1 |
+| loop, startup, logic | 13 | under 0.1 | under 1 | under 0.1 | under 1 |
 
-The whole run took 87 minutes against the 80 asked for, so that limit stands on the
-pending list.
+The run of b59e3ca took 74.3 minutes and that of b17aa1f 88.8 minutes, against the 80
+asked for. The lock runs start at 50 to 66 minutes and end each run; the plan's caps a run
+are on the pending list (bench_cpu_caps).
 
 ## Commands
 

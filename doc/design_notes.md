@@ -515,7 +515,11 @@ each corner ran its second estimate and six phases at once, 21 processes on 8 co
 the estimate took 656 s and each phase 436 s against about 290 and 125 s alone. Their CPU
 time rose to 2166 to 2395 s a run. The free run of two copies takes as long as two phases,
 so the lock bench now runs four processes at a time: the estimate and three phases, then
-the other three, which end with the estimate.
+the other three, which end with the estimate. In the whole CI run of b17aa1f, with that
+change, the lock runs took 2090 to 2274 CPU s, and 19.0 to 21.1 minutes from starts at
+65.6 to 66.6 minutes; that run took 88.8 minutes, because every bench took about 35 %
+more CPU time than in the run of b59e3ca on the same machine (the top runs 25.8 to 35.6
+CPU minutes on the same deck), and its figures were the same as in that run.
 
 ## Supply shift at slow
 
