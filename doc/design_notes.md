@@ -691,8 +691,9 @@ own frequencies give 1264.02. Two causes were split. The noise term drew 8.6 LSB
 ngspice's devices are silent in transient, so the model now runs without noise for this
 comparison. Longer ring records (1 µs, first 0.35 µs skipped) moved the ideal code by
 0.1 LSB only. The block runs at reltol 1e-4 against the whole circuit at 1e-3 made the
-rest: block runs at 1e-3 give 1264.3 (by hand, same netlist). The model bench now runs
-its blocks at 1e-3, as the whole circuit does. The difference between the two
+rest: block runs at 1e-3 give 1264.3 (by hand, same netlist). The model bench then ran
+its blocks at 1e-3, as the whole circuit does, until the miss at fast below brought them
+back to 1e-4. The difference between the two
 tolerances, 0.12 % of the ratio at tt, is a numerical error that the whole-circuit rows
 carry too.
 
