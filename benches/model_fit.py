@@ -17,10 +17,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 WINDOW_PERIODS = 1024
 
-# Weak-inversion slope factor of the transmission gates
-# gm / I is at most 1 / (n V_T), so the noise figure that it gives is an upper bound.
-SLOPE_FACTOR = 1.3
-
 # Fit the wake from 5 us after the enable
 # The window opens 6 to 8 us after EN at every corner, and only the tail from
 # there moves the count. At slow and 0 C the current still rises by 0.1 % when
@@ -175,10 +171,46 @@ def window_noise(frequencies, density, window):
     return float(math.sqrt(power))
 
 
-def relative_current_noise(voltage_rms, temperature):
-    """Upper bound of a transmission gate's relative current noise from its gate voltage noise."""
-    thermal = BOLTZMANN * (temperature + 273.15) / CHARGE
-    return voltage_rms / (SLOPE_FACTOR * thermal)
+def gm_over_current(gm, current, temperature):
+    """gm / I of a device at its operating point, in 1/V.
+
+    A value above q / kT, the weak-inversion limit with a slope factor of 1,
+    is no device's, so it fails as a misread operating point.
+    """
+    if not (math.isfinite(gm) and math.isfinite(current)):
+        raise FitError(f"gm {gm:g} S or current {current:g} A is not finite")
+    if not (gm > 0 and current > 0):
+        raise FitError(f"gm {gm:g} S and current {current:g} A must both be positive")
+    ratio = gm / current
+    limit = CHARGE / (BOLTZMANN * (temperature + 273.15))
+    if ratio > limit:
+        raise FitError(f"gm / I of {ratio:.4g} /V lies above q / kT = {limit:.4g} /V")
+    return ratio
+
+
+def period_share(parameters, channel, temperature, supply):
+    """Share of the period that scales with 1 / I, a / I / (a / I + b), of the model."""
+    current = channel_current(parameters, channel, temperature, supply)
+    a = lagrange(SUPPLIES, [parameters[f"{channel}_a_{supply_tag(point)}"] for point in SUPPLIES], supply)
+    whole = period(parameters, channel, current, supply)
+    if not (current > 0 and a > 0 and whole > 0):
+        raise FitError(f"the {channel} ring's current, a and period must be positive at {temperature:g} C")
+    return a / current / whole
+
+
+def frequency_noise(voltages, gm_over_currents, share):
+    """Relative frequency noise of a ring from the voltage noise at its local bias nodes.
+
+    Each node's rms voltage moves the ring's current by the gm / I of the
+    diode on that node, the nodes are taken as independent, and the period
+    follows the current by its share a / I / T only.
+    """
+    if set(voltages) != set(gm_over_currents):
+        raise FitError(f"noise at nodes {sorted(voltages)} against gm / I at {sorted(gm_over_currents)}")
+    if not (0 < share and math.isfinite(share)):
+        raise FitError(f"the period's share {share:g} that follows the current is not positive")
+    current = math.sqrt(sum((voltages[node] * gm_over_currents[node]) ** 2 for node in voltages))
+    return share * current
 
 
 def lagrange(points, values, x):
@@ -258,12 +290,21 @@ def parse_conversions(text, expected):
 
 
 def run_model(binary, folder, parameters_path, conditions, seed=None, name="conditions.txt"):
-    """Run the model through a list of (temperature, supply) conditions."""
+    """Run the model through a list of (temperature, supply) or (temperature, supply, noise group) conditions.
+
+    The conversions of one noise group, on consecutive conditions, hold one
+    draw of the rings' noise, and a condition without a group draws its own.
+    """
     conditions_path = os.path.join(folder, name)
     with open(conditions_path, "w") as handle:
-        handle.write("# temperature_c supply_v\n")
-        for temperature, supply in conditions:
-            handle.write(f"{temperature:g} {supply:g}\n")
+        handle.write("# temperature_c supply_v noise_group\n")
+        for condition in conditions:
+            if len(condition) == 2:
+                handle.write(f"{condition[0]:g} {condition[1]:g}\n")
+            elif len(condition) == 3 and int(condition[2]) == condition[2] and condition[2] >= 0:
+                handle.write(f"{condition[0]:g} {condition[1]:g} {int(condition[2])}\n")
+            else:
+                raise FitError(f"condition {condition} is not a temperature, a supply and a noise group")
     command = ["vvp", "-n", binary, f"+parameters={parameters_path}", f"+conditions={conditions_path}"]
     if seed is not None:
         command.append(f"+seed={int(seed)}")

@@ -8,6 +8,15 @@ import sys
 CODE_BITS = 12
 WINDOW_PERIODS = 1024
 
+# Average f_REF over counts 112 to 144 for its value where the window opens at 128.
+# A single simulated period scatters by about 0.05 % at typical, mostly as edge-time
+# error that does not accumulate, so a mean over 32 periods scatters by about 25 ppm,
+# while a settling tail of microseconds hardly bends over their 1.3 us. The settled
+# value is the mean over counts 224 to 288, about 4 us later at typical: a later span
+# would lengthen every wake-up run by its whole time, and the run's cost is its edges.
+OPENING_COUNTS = (112, 144)
+SETTLED_COUNTS = (224, 288)
+
 # Skip the edges of DONE and EN before averaging the held currents
 HOLD_SKIP = 0.5e-6
 OFF_SKIP = 1e-6
@@ -118,6 +127,25 @@ def settle_time(edges, start, tolerance=0.01, tail=0.2, gate=16):
     return settled_at - start
 
 
+def count_frequency(counted, first, last):
+    """Mean frequency from count first to count last, the first edge being count 1."""
+    if last > len(counted):
+        raise MeasureError(f"the record ends at count {len(counted)}, before count {last}")
+    return (last - first) / (counted[last - 1] - counted[first - 1])
+
+
+def settle_error(edges, start):
+    """Error of f_REF around the window's opening against its settled value, in percent.
+
+    Counts are the rising edges after start. The error is positive when REF runs
+    fast as the window opens.
+    """
+    counted = [edge for edge in edges if edge > start]
+    opening = count_frequency(counted, *OPENING_COUNTS)
+    settled = count_frequency(counted, *SETTLED_COUNTS)
+    return 100.0 * (opening / settled - 1.0)
+
+
 def decode(bits, threshold):
     return sum(1 << index for index, level in enumerate(bits) if level > threshold)
 
@@ -126,13 +154,22 @@ def wakeup(folder):
     data = load_wrdata(os.path.join(folder, "wakeup.txt"))
     time = column(data, "time")
     enable = column(data, "v(en)")
+    clocks = {name: column(data, name) for name in ("v(clk_ref)", "v(clk_ptat)")}
+    if not all(math.isfinite(sample) for values in [time, enable, *clocks.values()] for sample in values):
+        raise MeasureError("wakeup.txt holds values that are not finite")
     start = first_crossing(time, enable, midpoint(enable))
+
+    # take the slower ring's settling
     worst = 0.0
-    for name in ("v(clk_ref)", "v(clk_ptat)"):
-        clock = column(data, name)
-        edges = crossings(time, clock, midpoint(clock))
-        worst = max(worst, settle_time(edges, start))
-    return {"t_settle_us": worst * 1e6}
+    edges = {}
+    for name, clock in clocks.items():
+        edges[name] = crossings(time, clock, midpoint(clock))
+        worst = max(worst, settle_time(edges[name], start))
+
+    return {
+        "t_settle_us": worst * 1e6,
+        "settle_error_percent": settle_error(edges["v(clk_ref)"], start),
+    }
 
 
 def ratio(folder, name, settle):

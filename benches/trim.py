@@ -63,6 +63,15 @@ WAKE_STEP = 50e-9
 NOISE_NODES = {"vh": "vh_ring", "vl": "vl_ring"}
 NOISE_SWEEP = "dec 10 1 100meg"
 
+# Diode that sets each local bias node, by its instance name in the ring
+# Each node's voltage noise becomes current noise by the gm / I of its diode at
+# the operating point of the noise runs, which stands in for that of the ring's
+# gates on the same line. The deck reaches the diodes by name, so a ring
+# without them stops the bench before it runs.
+DIODES = {"vh": ("XM_DIODE_P", "sg13_lv_pmos"), "vl": ("XM_DIODE_N", "sg13_lv_nmos")}
+BIAS_FILE = "trim_bias.txt"
+BIAS_SCALE = "bias_point"
+
 # Insertions and readings of the trim
 INSERTIONS_C = (25.0, 85.0)
 INSERTION_CONVERSIONS = 8
@@ -150,8 +159,14 @@ wrdata {wake_file} v(analog_en) {masters}
 
 * noise of each ring's local bias, rings stopped
 * A noise analysis saves nothing under a save list, so it comes last, after
-* save all.
+* save all. An operating point of one row has no scale, so the bias file
+* gets one of its own.
 save all
+op
+{bias}
+let {bias_scale} = 0
+setscale {bias_scale}
+wrdata {bias_file} {bias_vectors}
 {noise}
 .endc
 .end
@@ -221,6 +236,28 @@ def supply_levels(supply, vdd, levels=LEVELS):
 
 def noise_file(ring, node):
     return f"trim_noise_{ring}_{node}.txt"
+
+
+def bias_vectors(ring, node):
+    """Names of the gm and drain current of the diode on one ring's bias node."""
+    return f"gm_{ring}_{node}", f"ids_{ring}_{node}"
+
+
+def diode_probe(ring, node, quantity):
+    name, model = DIODES[node]
+    return f"@n.{CHANNELS[ring]['ring']}.{name.lower()}.n{model}[{quantity}]"
+
+
+def check_diodes(cells_text):
+    """Check that the ring holds each local bias diode by name, its gate on its node."""
+    try:
+        devices = {device.name.upper(): device for device in extracted.transistors(cells_text, "ring_oscillator")}
+    except extracted.NetlistError as error:
+        raise MeasureError(str(error)) from error
+    for node, (name, model) in DIODES.items():
+        device = devices.get(name)
+        if device is None or device.model != model or device.gate.lower() != NOISE_NODES[node]:
+            raise MeasureError(f"ring_oscillator has no {model} {name} with its gate on {NOISE_NODES[node]}")
 
 
 def environment(name):
@@ -314,6 +351,7 @@ def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=
     with open(netlist) as handle:
         cells_text = handle.read()
     ports, split = split_analog(analog_text, cells_text)
+    check_diodes(cells_text)
     analog = os.path.join(folder, "dahrin_analog_split.spice")
     with open(analog, "w") as handle:
         handle.write(split)
@@ -354,7 +392,10 @@ def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=
                                      step=f"{MAX_STEP:g}", stop=f"{record[1]:g}", data=run_file(ring, supply, index),
                                      clock=CHANNELS[ring]["clock"], masters=masters, let_masters=let_masters)
 
-    # write each noise spectrum after the wake, which left the rings stopped
+    # read the local bias diodes and their noise after the wake, which left the rings stopped
+    bias = "\n".join(f"let {vector} = {diode_probe(ring, node, quantity)}" for ring in CHANNELS for node in NOISE_NODES
+                     for vector, quantity in zip(bias_vectors(ring, node), ("gm", "ids")))
+    vectors = " ".join(vector for ring in CHANNELS for node in NOISE_NODES for vector in bias_vectors(ring, node))
     noise = ""
     for ring, channel in CHANNELS.items():
         for node, name in NOISE_NODES.items():
@@ -364,7 +405,8 @@ def write_deck(folder, header, netlist, vdd, temperature, record=RECORD, reltol=
         header=header, netlist=netlist, own_core=own_core, analog=analog, vdd=vdd, enable_at=f"{ENABLE_AT:g}",
         instance=instance, ref_top=CHANNELS["ref"]["top"], ptat_top=CHANNELS["ptat"]["top"],
         clocks=clocks, probes=probes, let_masters=let_masters, masters=masters, sweeps=sweeps,
-        reference=f"{plan[0]:g}", temp=f"{temperature:g}", levels=levels, noise=noise,
+        reference=f"{plan[0]:g}", temp=f"{temperature:g}", levels=levels, noise=noise, bias=bias,
+        bias_scale=BIAS_SCALE, bias_file=BIAS_FILE, bias_vectors=vectors,
         supply_here=SUPPLY.format(supply=vdd), wake_at=f"{WAKE_AT:g}", wake_stop=f"{WAKE_STOP:g}",
         wake_step=f"{WAKE_STEP:g}", wake_file=WAKE_FILE, reltol=f"{reltol:g}", **master_values)
     path = os.path.join(folder, "trim.sp")
@@ -507,6 +549,34 @@ def read_noise(folder, ring, node):
     return table["frequency"], column(table, "onoise_spectrum")
 
 
+def read_bias(path, temperature):
+    """gm / I of the diode on each ring's local bias node, from the operating point file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 2 or rows[0][0] != BIAS_SCALE or len(rows[1]) != len(rows[0]):
+        raise MeasureError(f"{path}: not a header starting with {BIAS_SCALE} and one row of as many values")
+    try:
+        values = [float(field) for field in rows[1]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    table = {name.lower(): value for name, value in zip(rows[0], values)}
+    result = {}
+    for ring in CHANNELS:
+        result[ring] = {}
+        for node in NOISE_NODES:
+            names = bias_vectors(ring, node)
+            missing = [name for name in names if name not in table]
+            if missing:
+                raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+            try:
+                result[ring][node] = model_fit.gm_over_current(*(table[name] for name in names), temperature)
+            except model_fit.FitError as error:
+                raise MeasureError(f"{path}: the {ring} ring's {DIODES[node][0]}: {error}") from None
+    return result
+
+
 def read_wake(folder):
     """Time, enable rise and each master current of the wake run."""
     table = load_table(os.path.join(folder, WAKE_FILE), "time")
@@ -562,17 +632,34 @@ def parameters(folder, vdd, temperature, seed, record=RECORD, plan=TRIM_PLAN):
         result["ptat_start_fraction"] = phases["ptat"] % 1.0
 
         # estimate the noise over one window
+        # Take it from .noise with the rings stopped, because ngspice's devices
+        # make no noise in a transient, so the figure is an estimate. The share
+        # of the period that follows the current is taken where the noise runs
+        # were, at the bench's temperature and the corner supply.
         window = model_fit.WINDOW_PERIODS / f_ref
+        bias = read_bias(os.path.join(folder, BIAS_FILE), temperature)
         for ring in CHANNELS:
-            voltages = [model_fit.window_noise(*read_noise(folder, ring, node), window) for node in NOISE_NODES]
-            result[f"{ring}_noise_sigma"] = model_fit.relative_current_noise(float(np.hypot(*voltages)), temperature)
+            voltages = {node: model_fit.window_noise(*read_noise(folder, ring, node), window) for node in NOISE_NODES}
+            share = model_fit.period_share(result, ring, temperature, vdd)
+            result[f"{ring}_noise_sigma"] = model_fit.frequency_noise(voltages, bias[ring], share)
     except model_fit.FitError as error:
         raise MeasureError(str(error)) from error
     return result
 
 
+def lowest_reference_frequency(result):
+    """Lowest f_REF of the model over the readings' temperatures and every supply."""
+    periods = [model_fit.period(result, "ref", model_fit.channel_current(result, "ref", temperature, supply), supply)
+               for temperature in READINGS_C for supply in SUPPLIES]
+    return 1 / max(periods)
+
+
 def figures(folder, result, vdd):
-    """Ratios, I_REF flatness and ring gain ratio of one sample at the corner supply."""
+    """Ratios, I_REF flatness, ring gain ratio and noise of one sample at the corner supply.
+
+    The noise figures are estimates from .noise, rms of each ring's frequency
+    from one conversion to the next.
+    """
     temperatures, currents = read_sweep(folder, min(SUPPLIES, key=lambda supply: abs(supply - vdd)))
     ratio = {temperature: model_fit.frequency_ratio(result, temperature, vdd) for temperature in (COLD_C, HOT_C)}
     i_ref = model_fit.channel_current(result, "ref", MIDDLE_C, vdd)
@@ -582,6 +669,7 @@ def figures(folder, result, vdd):
     return {
         "ratio_0c": ratio[COLD_C],
         "ratio_100c": ratio[HOT_C],
+        "ratio_50c": model_fit.frequency_ratio(result, MIDDLE_C, vdd),
         "ratio_min": min(ratio.values()),
         "ratio_max": max(ratio.values()),
         "iref_ppm_per_k": first_order_ppm(temperatures, currents["ref"]),
@@ -589,14 +677,25 @@ def figures(folder, result, vdd):
         "gain_ratio": (f_ptat / i_ptat) / (f_ref / i_ref),
         "f_ref_mhz": f_ref * 1e-6,
         "f_ptat_mhz": f_ptat * 1e-6,
+        "f_ref_min_mhz": lowest_reference_frequency(result) * 1e-6,
+        # estimates from .noise
         "ref_noise_ppm": result["ref_noise_sigma"] * 1e6,
         "ptat_noise_ppm": result["ptat_noise_sigma"] * 1e6,
     }
 
 
 def trim_conditions():
-    conditions = [(temperature, TRIM_SUPPLY) for temperature in INSERTIONS_C for _ in range(INSERTION_CONVERSIONS)]
-    return conditions + [(temperature, supply) for supply in SUPPLIES for temperature in READINGS_C]
+    """(temperature, supply, noise group) of each insertion conversion, then of each reading.
+
+    An insertion's conversions share one group, so they hold one draw of the
+    rings' flicker noise, which their mean does not average away. Each reading
+    takes a group of its own.
+    """
+    insertions = [(temperature, TRIM_SUPPLY, group) for group, temperature in enumerate(INSERTIONS_C)
+                  for _ in range(INSERTION_CONVERSIONS)]
+    readings = [(temperature, supply) for supply in SUPPLIES for temperature in READINGS_C]
+    return insertions + [(temperature, supply, len(INSERTIONS_C) + index)
+                         for index, (temperature, supply) in enumerate(readings)]
 
 
 def inaccuracy(rows, folder, readings_file=None):
@@ -652,6 +751,9 @@ def main():
         run_ngspice(folder, deck)
         print("trim: fitting the model to the block runs", file=sys.stderr)
         result, values = measure(folder, vdd, temperature, seed)
+        print(f"trim: ring noise estimated from .noise with the local bias diodes' gm / I, "
+              f"{values['ref_noise_ppm']:.0f} ppm REF and {values['ptat_noise_ppm']:.0f} ppm PTAT rms a conversion",
+              file=sys.stderr)
         path = os.path.join(folder, "model.params")
         model_fit.write_parameters(path, result, f"Dahrin model parameters, written by benches/trim.py at "
                                    f"{os.environ.get('SIGNOFF_CORNER', 'a corner')}, seed {seed}")

@@ -22,7 +22,23 @@ set wr_singlescale
 set wr_vecnames
 
 save v(en) v(clk_ref) v(clk_ptat) v(xdut.xcore.ve_ref) v(xdut.xcore.ve_ptat)
-tran 2n 12u
+
+* run to 12 us, then on to REF count 288 with 24 periods to spare
+* The end is set from REF's rising edge 100 and its period near 11 us, because a
+* fixed end for a ring that starts 5 us late at 22 MHz would run the faster corners
+* far past the count. Edge 100 comes after the ring's slow first microseconds: a
+* first cut counted from the first edge, which can come microseconds before the
+* ring runs, and ended at count 278 of 288 at slow and 100 C.
+stop when time > 12u
+tran 2n 30u
+let ref_half = 0.5 * vecmax(v(en))
+meas tran ref_edge_100 when v(clk_ref)=$&ref_half rise=100 td=1u
+meas tran ref_sixteen_periods trig v(clk_ref) val=$&ref_half rise=1 td=10.5u
++ targ v(clk_ref) val=$&ref_half rise=17 td=10.5u
+let t_end = ref_edge_100 + 212 * ref_sixteen_periods / 16
+delete all
+stop when time > $&t_end
+resume
 
 * locate element disturbance
 meas tran ve_ref_rest find v(xdut.xcore.ve_ref) at=0.9u
@@ -43,7 +59,10 @@ echo "kick_ref_mv = $&kick_ref"
 echo "kick_ptat_mv = $&kick_ptat"
 echo "kick_difference_mv = $&kick_difference"
 
-* write clocks for the settling figure
+* write clocks for the settling figures
 wrdata wakeup.txt v(en) v(clk_ref) v(clk_ptat)
+
+* report own CPU time
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -335,8 +335,10 @@ Review of the corners work and the drawn core
        moving f_REF.
      - blocks accuracy
      - V_RING is pulled to VSS in power-down and brought up quickly at wake, and the REF
-       ring enables once it is up.
-     - Wakeup bench's settle error. Not built yet.
+       ring enables once it is up. Not built yet: the rings still run on VDD.
+     - The ``wakeup_settle_error`` row, in CI at every corner at 0 and 100 °C: the error
+       of f_REF over REF counts 112 to 144 against its value over counts 224 to 288.
+       It measures the rings on VDD, and it does not see a drift after count 288.
    * - 33
      - A 1 % spread of the rings' gain ratio cannot come from the local bias alone,
        since the converter mirror's V_L diode, the copies and the transmission gates
@@ -392,3 +394,104 @@ Review of the whole CI run before the model
        the skewed corners).
      - The crossing configuration's sf, fs, sf_low_cold and fs_high_hot corners and its
        top_piece bench, run by hand; not in CI.
+
+Review of the model work and of the plan for the rings' supply, noise and matching
+----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The rings' local bias diodes, 0.25 µm² in weak inversion, put 0.19 to 0.25 % rms
+       of flicker noise on each ring's frequency a conversion. With it the trimmed part
+       read at 1.2 V alone errs by 5.9 °C, against 0.37 °C for the typical part without
+       noise.
+     - blocks inaccuracy
+     - Each ring may carry at most 0.01 % rms a conversion. The path from the channel's
+       master to the ring is split by device with .noise and sized in moderate to strong
+       inversion, with tens of µm² of gate area. Not built yet. The local diodes are
+       still 0.5 by 0.5 µm.
+     - The ``trim`` bench's noise figure of each ring and its inaccuracy figures with
+       and without noise, in CI. The noise figure now takes each local bias node's
+       noise through the gm / I of its own diode at the operating point (design notes,
+       Model and trim). The split by device is not run yet.
+   * - 39
+     - The transmission gates set every edge with the same gm / I, so their own flicker
+       noise at 1 µm² each gives about 0.02 % a ring however quiet the local bias. Made
+       large, they load the stage node and slow the ring below 22 MHz.
+     - blocks inaccuracy, or conversion time and supply current
+     - The gates take their own line in the noise split. Their area is chosen against
+       the capacitance that they add to the stage node, which follows the width more
+       than the length. Not built yet.
+     - ``code_slope`` and ``conversion_time`` rows, in CI. The ``ring_ref_frequency``
+       row on the trim bench's lowest f_REF, at least 22 MHz over 20 samples, in CI at
+       every corner, unmet and pending. The ``trim`` bench's
+       noise figure holds only the noise at the local bias nodes, not the gates' own,
+       and the noise split is not run yet.
+   * - 40
+     - Flicker noise, taken as the difference of two windows in a row, does not fall
+       when an insertion averages 8 conversions, so the budget's insertion noise line is
+       0.42 °C, not 0.19 °C. A model that draws the noise afresh for each conversion
+       hides this.
+     - blocks inaccuracy on paper
+     - The budget takes no averaging credit for noise, and the measured residual with an
+       allowance for corners replaces the curvature lines, for 2.21 °C in all. The model
+       draws an insertion's noise once and holds it over that insertion's 8
+       conversions.
+     - ``inaccuracy`` row of the ``trim`` bench, in CI, unmet and pending. The bench
+       gives each insertion one noise draw and each reading its own.
+   * - 41
+     - A shunt's V_RING follows the logarithm of its current, which scales with the
+       channel current, so the PTAT ring's V_RING moves against the REF ring's with
+       temperature. The shunt moves the slope by about s V0 / V_RING, with s = d ln f /
+       d ln V_RING, adds curvature, and weighs the feed's mismatch and flicker noise by
+       the size of that term. The sign of s depends on the ring. In the shunt-fed ring of
+       the design notes (Ring supply) s is about +1.7, the slope at tt rose to 2.42
+       LSB/°C from 1.79 on an ideal V_RING, and the weight is 0.3 to 0.4.
+     - risks inaccuracy and the ratio's spread
+     - The slope, the curvature and the feed's weight are taken on the rings as built.
+       V0 is chosen between slope and that weight, judged by the noise split and the
+       spread row.
+     - ``code_slope`` and ``inaccuracy`` rows, in CI, but on rings that still run on
+       VDD, since the ring supply is being built. The ``ring_ratio_spread`` row on the
+       trim bench's f_PTAT / f_REF at 50 °C, sigma over mean at most 0.02, in CI at
+       every corner, unmet and pending. The noise split is not run yet.
+   * - 42
+     - The feed was sized at twice the stages' draw, while V_RING also carries the local
+       PMOS diode at the whole channel current, the first buffer and the switched load.
+       With b at 17 to 32 % of the period the shunt gets nothing, and f follows VDD
+       through the feed's output resistance.
+     - blocks supply shift
+     - The draw is everything on V_RING, and the feed exceeds its largest value by 30 %
+       at every corner, temperature and sample. The supply current table rests on a
+       measured shunt-fed ring.
+     - ``supply_shift`` row at every corner and ``supply_current`` row, in CI. Both
+       still measure rings on VDD, and the supply shift row is unmet and pending. Not
+       built yet.
+   * - 43
+     - The model bench's run costs 24 to 39 CPU minutes against a cap of 25, and the
+       circuit fault that must move a model figure reruns three whole-circuit
+       conversions, 78 CPU minutes after every other bench, so it runs with
+       ``--release`` only and stands pending.
+     - risks CI's time limit, and leaves a planted fault out of CI
+     - The model fault is aimed at a model figure whose rerun is short, such as a row on
+       the model's own supply shift from block runs alone, and the CI table carries the
+       measured cost of each bench. Not done yet.
+     - The faults in CI and CI's own time per bench. The model fault still runs with
+       ``--release`` only, and it and the CPU caps stand pending.
+   * - 44
+     - The model agrees with the whole circuit within 2 LSB at tt and fast, but the
+       whole circuit's own code moves 4 LSB at fast between reltol 1e-3 and 1e-4, so the
+       row passes or fails on the simulator's tolerance.
+     - risks model agreement
+     - The whole circuit's numerical error is measured against a tight reference and held
+       well under the row's 2 LSB by the cheapest setting that does so.
+     - A tolerance study of the whole circuit, after the ring supply. It is not done, and
+       nothing in CI covers the case. The ``model_agreement`` row runs in CI and is met
+       with no margin at tt and fast.

@@ -46,6 +46,7 @@ module dahrin_model (
   // Conversion state
   real t_enable_ns = 0.0;
   real noise[2] = '{0.0, 0.0};
+  bit noise_held = 1'b0;
 
   dahrin_logic u_logic (
       .EN       (EN),
@@ -61,6 +62,24 @@ module dahrin_model (
   task automatic set_condition(input real temperature, input real supply);
     temperature_c = temperature;
     supply_v = supply;
+  endtask
+
+  // Draw both rings' noise
+  // $dist_normal returns integers, so it draws in millionths.
+  task automatic draw_noise();
+    noise[REF] = $dist_normal(noise_state, 0, 1000000) / NOISE_SCALE;
+    noise[PTAT] = $dist_normal(noise_state, 0, 1000000) / NOISE_SCALE;
+  endtask
+
+  // Draw the noise once and hold it over the wakes that follow
+  // The noise term is mostly flicker, which does not average over conversions
+  // in a row, so a runner holds one draw over an insertion's conversions and
+  // calls this again for the next insertion or reading. Until a runner first
+  // calls it, each wake draws its own.
+  task automatic hold_noise();
+    if (!loaded) $fatal(1, "model: noise drawn before the parameters were loaded");
+    draw_noise();
+    noise_held = 1'b1;
   endtask
 
   // Look up a parameter by name
@@ -176,7 +195,7 @@ module dahrin_model (
     return result;
   endfunction
 
-  // Half period now, with this conversion's noise, in ns
+  // Half period now, with the noise drawn for this conversion, in ns
   function automatic real half_period_ns(input int channel);
     return 0.5e9 * period(channel, current(channel, $realtime)) / (1.0 + noise_sigma[channel] * noise[channel]);
   endfunction
@@ -187,16 +206,15 @@ module dahrin_model (
   endfunction
 
   // Run the REF ring while ANALOG_EN is high
-  // Each wake also restarts the wake transient and draws this conversion's
-  // noise. $dist_normal returns integers, so it draws in millionths.
+  // Each wake also restarts the wake transient, and draws the noise unless a
+  // held draw stands.
   initial CLK_REF = 1'b0;
 
   always @(posedge ANALOG_EN) begin
     if (ANALOG_EN === 1'b1) begin
       if (!loaded) $fatal(1, "model: ANALOG_EN rose before the parameters were loaded");
       t_enable_ns = $realtime;
-      noise[REF] = $dist_normal(noise_state, 0, 1000000) / NOISE_SCALE;
-      noise[PTAT] = $dist_normal(noise_state, 0, 1000000) / NOISE_SCALE;
+      if (!noise_held) draw_noise();
 
       fork
         begin

@@ -2,6 +2,7 @@
 
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -12,6 +13,7 @@ import model_fit  # noqa: E402
 from model_fit import FitError  # noqa: E402
 
 TEMPERATURES = np.arange(0.0, 101.0, 5.0)
+TYPICAL = os.path.join(os.path.dirname(__file__), "cases", "model_typical.params")
 
 
 def typical_parameters():
@@ -197,10 +199,63 @@ def test_noise_refuses_bad_spectrum():
         model_fit.window_noise([1.0, 2.0, 3.0], [1e-9, 0.0, 1e-9], 40e-6)
 
 
-def test_relative_current_noise_at_room_temperature():
-    print("converting 1 uV of gate noise at 27 C")
-    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
-    assert model_fit.relative_current_noise(1e-6, 27.0) == pytest.approx(1e-6 / (1.3 * thermal), rel=1e-9)
+def test_gm_over_current_of_known_diode():
+    print("reading gm / I of 17 uS at 1 uA, and of the same diode at twice the current")
+    assert model_fit.gm_over_current(17e-6, 1e-6, 27.0) == pytest.approx(17.0, rel=1e-12)
+    assert model_fit.gm_over_current(17e-6, 2e-6, 27.0) == pytest.approx(8.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("gm, current", [(0.0, 1e-6), (17e-6, 0.0), (-17e-6, 1e-6), (17e-6, -1e-6),
+                                         (float("nan"), 1e-6), (17e-6, float("inf"))])
+def test_gm_over_current_refuses_bad_point(gm, current):
+    print(f"checking gm {gm} S at {current} A")
+    with pytest.raises(FitError):
+        model_fit.gm_over_current(gm, current, 27.0)
+
+
+def test_gm_over_current_stays_below_q_over_kt():
+    print("checking 40 /V, above q / kT at 27 C and below it at 0 C")
+    with pytest.raises(FitError, match="q / kT"):
+        model_fit.gm_over_current(40e-6, 1e-6, 27.0)
+    assert model_fit.gm_over_current(40e-6, 1e-6, 0.0) == pytest.approx(40.0, rel=1e-12)
+
+
+def test_period_share_of_known_ring():
+    print("checking a / I / T of a ring with a / I = 32 ns and b = 8 ns")
+    parameters = typical_parameters()
+    assert model_fit.period_share(parameters, "ref", 50.0, 1.2) == pytest.approx(0.8, rel=1e-12)
+    # the PTAT channel carries its own current, 10 % above its 50 C value at 90 C
+    ptat = 1.5e-14 / (0.55e-6 * 1.1)
+    assert model_fit.period_share(parameters, "ptat", 90.0, 1.2) == pytest.approx(ptat / (ptat + 8e-9), rel=1e-12)
+
+
+def test_period_share_refuses_a_falling_period():
+    print("checking a ring whose a is negative")
+    parameters = typical_parameters()
+    for supply in model_fit.SUPPLIES:
+        parameters[f"ref_a_{model_fit.supply_tag(supply)}"] = -1.6e-14
+    with pytest.raises(FitError):
+        model_fit.period_share(parameters, "ref", 50.0, 1.2)
+
+
+def test_frequency_noise_of_known_nodes():
+    print("converting 1 and 3 uV at gm / I of 20 and 10 /V, with 0.8 of the period following the current")
+    voltages = {"vh": 1e-6, "vl": 3e-6}
+    gm_over_currents = {"vh": 20.0, "vl": 10.0}
+    expected = 0.8 * math.hypot(20e-6, 30e-6)
+    assert model_fit.frequency_noise(voltages, gm_over_currents, 0.8) == pytest.approx(expected, rel=1e-12)
+    # each node takes its own gm / I, and the share is not its complement
+    swapped = {"vh": 10.0, "vl": 20.0}
+    assert model_fit.frequency_noise(voltages, swapped, 0.8) == pytest.approx(0.8 * math.hypot(10e-6, 60e-6), rel=1e-12)
+    assert model_fit.frequency_noise(voltages, gm_over_currents, 0.2) == pytest.approx(expected / 4, rel=1e-12)
+
+
+def test_frequency_noise_refuses_unmatched_nodes_or_share():
+    print("checking a node without gm / I and a share of zero")
+    with pytest.raises(FitError):
+        model_fit.frequency_noise({"vh": 1e-6, "vl": 1e-6}, {"vh": 20.0}, 0.8)
+    with pytest.raises(FitError):
+        model_fit.frequency_noise({"vh": 1e-6}, {"vh": 20.0}, 0.0)
 
 
 # parameter file and runner output
@@ -241,3 +296,93 @@ def test_garbled_or_short_runner_output_fails():
         model_fit.parse_conversions("conversion 25 1.2 1340 45.1 1339.6\n", 1)
     with pytest.raises(FitError):
         model_fit.parse_conversions("conversion 25 1.2 1340 45.1 1339.6\nrunner: 1 conversions\n", 2)
+
+
+# noise held over a noise group
+
+def parameter_file(folder, sigma):
+    """The typical parameters with both rings' noise sigma set."""
+    lines = [line for line in open(TYPICAL).read().splitlines()
+             if not line.startswith(("ref_noise_sigma ", "ptat_noise_sigma "))]
+    path = os.path.join(folder, f"model_{sigma:g}.params")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines + [f"ref_noise_sigma {sigma:g}", f"ptat_noise_sigma {sigma:g}"]) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def runner(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("runner"))
+    print("compiling the model runner")
+    return folder, model_fit.compile_runner(folder)
+
+
+def grouped_conditions():
+    """Two insertions of 8 conversions at 25 C, then 8 readings at 25 C in groups of their own."""
+    insertions = [(25.0, 1.2, group) for group in (0, 1) for _ in range(8)]
+    return insertions + [(25.0, 1.2, group) for group in range(2, 10)]
+
+
+def test_insertion_holds_one_noise_draw(runner):
+    print("converting two insertions of 8 and 8 readings, all at 25 C, with 1 % noise")
+    folder, binary = runner
+    rows = model_fit.run_model(binary, folder, parameter_file(folder, 1e-2), grouped_conditions())
+    first, second, readings = rows[:8], rows[8:16], rows[16:]
+    # same code and time to DONE within an insertion
+    assert all(row == first[0] for row in first)
+    assert all(row == second[0] for row in second)
+    # a new draw for every other group
+    times = [row[3] for row in [first[0], second[0]] + readings]
+    assert len(set(times)) == len(times)
+    assert len({row[2] for row in readings}) > 1
+
+
+def test_ungrouped_conditions_draw_each_conversion(runner):
+    print("converting 8 times at 25 C without noise groups, with 1 % noise")
+    folder, binary = runner
+    rows = model_fit.run_model(binary, folder, parameter_file(folder, 1e-2), [(25.0, 1.2)] * 8)
+    assert len({row[3] for row in rows}) == 8
+
+
+def test_noise_draws_repeat_run_to_run(runner):
+    print("converting the same groups twice, and once with another seed")
+    folder, binary = runner
+    parameters = parameter_file(folder, 1e-2)
+    once = model_fit.run_model(binary, folder, parameters, grouped_conditions())
+    again = model_fit.run_model(binary, folder, parameters, grouped_conditions())
+    other = model_fit.run_model(binary, folder, parameters, grouped_conditions(), seed=18)
+    assert once == again
+    assert once != other
+
+
+def test_quiet_model_ignores_groups(runner):
+    print("converting with zero noise, with and without noise groups")
+    folder, binary = runner
+    parameters = parameter_file(folder, 0.0)
+    grouped = model_fit.run_model(binary, folder, parameters, grouped_conditions())
+    ungrouped = model_fit.run_model(binary, folder, parameters, [condition[:2] for condition in grouped_conditions()])
+    assert grouped == ungrouped
+    assert all(row == grouped[0] for row in grouped)
+    assert abs(grouped[0][2] - grouped[0][4]) <= 1.0
+
+
+@pytest.mark.parametrize("text", ["25 1.2 1\n25 1.2 0\n", "25 1.2 0\n25 1.2 1\n25 1.2\n25 1.2 1\n",
+                                  "25 1.2 x\n", "25 1.2 -1\n", "25 1.2 2.5\n", "25 1.2 0 1\n"])
+def test_bad_noise_group_fails(runner, text):
+    print(f"converting at {text.strip()!r}")
+    folder, binary = runner
+    path = os.path.join(folder, "bad_conditions.txt")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["vvp", "-n", binary, f"+parameters={TYPICAL}", f"+conditions={path}"],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "runner:" in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("condition", [(25.0, 1.2, -1), (25.0, 1.2, 0.5), (25.0,), (25.0, 1.2, 0, 1)])
+def test_bad_condition_is_refused_before_the_run(runner, condition):
+    print(f"writing the condition {condition}")
+    folder, binary = runner
+    with pytest.raises(FitError):
+        model_fit.run_model(binary, folder, TYPICAL, [condition])

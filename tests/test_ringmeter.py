@@ -1,7 +1,9 @@
 """Ring clock figure tests"""
 
+import bisect
 import math
 import os
+import shutil
 import sys
 
 import pytest
@@ -9,8 +11,10 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import ringmeter  # noqa: E402
 
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
 STEP = 0.25e-9
+RAMP = 0.2e-9
 
 
 def square(time, start, frequency_at):
@@ -107,7 +111,7 @@ def test_decode_bit_order():
 
 @pytest.mark.parametrize("slow_ring", ["v(clk_ref)", "v(clk_ptat)"])
 def test_wakeup_takes_the_slower_ring(tmp_path, slow_ring):
-    time = timeline(14e-6)
+    time = timeline(16e-6)
 
     def ramp(moment, length):
         return 30e6 * (0.8 + 0.2 * min(1.0, (moment - 1e-6) / length))
@@ -120,6 +124,122 @@ def test_wakeup_takes_the_slower_ring(tmp_path, slow_ring):
     figures = ringmeter.wakeup(str(tmp_path))
     # 0.8 + 0.2 x / 6 us > 0.99 at 5.7 us after EN, plus half a 16-period gate
     assert figures["t_settle_us"] == pytest.approx(5.97, abs=0.06)
+
+
+# f_REF as the window opens
+
+def step_edges(opening, settled, stop_count=400):
+    """REF edges from count 1 at 2 us, at `opening` up to count 128 and at `settled` after."""
+    edges = [0.5e-6 + index / 90e6 for index in range(20)]
+    moment = 2e-6
+    for count in range(1, stop_count + 1):
+        edges.append(moment)
+        moment += 1 / (opening if count < 128 else settled)
+    return edges
+
+
+@pytest.mark.parametrize("opening, settled", [(26.052e6, 26e6), (26e6, 26.052e6)])
+def test_settle_error_of_a_step_at_count_128(opening, settled):
+    # half of the 32 averaged periods lie on each side of the step, and the fast
+    # edges before EN at 1 us are not counted
+    edges = step_edges(opening, settled)
+    expected = 100 * (opening - settled) / (opening + settled)
+    assert ringmeter.settle_error(edges, 1e-6) == pytest.approx(expected, rel=1e-6)
+    assert abs(expected) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_settle_error_needs_count_288():
+    edges = step_edges(26.052e6, 26e6, stop_count=288)
+    assert ringmeter.settle_error(edges, 1e-6) == pytest.approx(0.1, rel=1e-3)
+    with pytest.raises(ringmeter.MeasureError, match="before count 288"):
+        ringmeter.settle_error(edges[:-1], 1e-6)
+
+
+def geometric_rises(start, period, excess, ratio, stop):
+    """Rising edges from count 1 at start, the period before count k being period (1 + excess ratio^k)."""
+    rises, moment, count = [], start, 1
+    while moment < stop:
+        rises.append(moment)
+        count += 1
+        moment += period * (1 + excess * ratio**count)
+    return rises
+
+
+def geometric_frequency(period, excess, ratio, first, last):
+    """Mean frequency of geometric_rises from count first to count last, as a closed sum."""
+    excess_sum = excess * ratio ** (first + 1) * (1 - ratio ** (last - first)) / (1 - ratio)
+    return (last - first) / (period * (last - first + excess_sum))
+
+
+def clock_corners(rises, high):
+    corners = []
+    for rise in rises:
+        corners += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, VDD),
+                    (rise + high - RAMP / 2, VDD), (rise + high + RAMP / 2, 0.0)]
+    return corners
+
+
+def sample(corners, time):
+    """Piecewise-linear levels through corners, held flat outside them."""
+    moments = [moment for moment, _ in corners]
+    levels = []
+    for moment in time:
+        index = bisect.bisect_right(moments, moment)
+        if index == 0:
+            levels.append(corners[0][1])
+        elif index == len(corners):
+            levels.append(corners[-1][1])
+        else:
+            (left, low), (right, high) = corners[index - 1], corners[index]
+            levels.append(low + (high - low) * (moment - left) / (right - left))
+    return levels
+
+
+def edge_record(folder, ref_rises, stop):
+    """wakeup.txt with REF rising at ref_rises and PTAT at 24 MHz, both from 2 us, EN rising at 1 us."""
+    enable_corners = [(1e-6 - RAMP / 2, 0.0), (1e-6 + RAMP / 2, VDD)]
+    ref_corners = clock_corners(ref_rises, 15e-9)
+    ptat_corners = clock_corners([2e-6 + index / 24e6 for index in range(int((stop - 2.1e-6) * 24e6))], 20e-9)
+    time = sorted({0.0, stop} | {moment for moment, _ in enable_corners + ref_corners + ptat_corners})
+    write(folder, "wakeup.txt", {
+        "time": time,
+        "v(en)": sample(enable_corners, time),
+        "v(clk_ref)": sample(ref_corners, time),
+        "v(clk_ptat)": sample(ptat_corners, time),
+    })
+
+
+def test_wakeup_settle_error_of_geometric_settling(tmp_path):
+    period, excess, ratio = 1 / 26e6, 0.2, 0.96
+    edge_record(tmp_path, geometric_rises(2e-6, period, excess, ratio, 18e-6), 18.1e-6)
+    figures = ringmeter.wakeup(str(tmp_path))
+    opening = geometric_frequency(period, excess, ratio, 112, 144)
+    settled = geometric_frequency(period, excess, ratio, 224, 288)
+    expected = 100 * (opening / settled - 1)
+    # REF runs 0.112 % slow as the window opens, against 0.415 % over counts 80
+    # to 112 and 0.030 % over counts 144 to 176
+    assert expected == pytest.approx(-0.112, abs=0.001)
+    assert figures["settle_error_percent"] == pytest.approx(expected, rel=1e-5)
+    assert set(figures) == {"t_settle_us", "settle_error_percent"}
+
+
+def test_wakeup_record_short_of_count_288_fails(tmp_path):
+    edge_record(tmp_path, geometric_rises(2e-6, 1 / 26e6, 0.2, 0.96, 12.5e-6), 12.6e-6)
+    with pytest.raises(ringmeter.MeasureError, match="before count 288"):
+        ringmeter.wakeup(str(tmp_path))
+    assert ringmeter.main(["wakeup", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wakeup_no_ref.txt", r"no vector v\(clk_ref\)"),
+    ("wakeup_garbled.txt", "nonsense"),
+    ("wakeup_nan.txt", "not finite"),
+])
+def test_wakeup_bad_record_fails(tmp_path, case, message):
+    shutil.copy(os.path.join(CASES, case), tmp_path / "wakeup.txt")
+    with pytest.raises(ringmeter.MeasureError, match=message):
+        ringmeter.wakeup(str(tmp_path))
+    assert ringmeter.main(["wakeup", "--folder", str(tmp_path)]) == 1
 
 
 def ratio_file(folder, name, f_ref, f_ptat):

@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -52,14 +53,21 @@ def write_wake(folder, middle, error=0.01, tau=5e-6):
             handle.write(f"{moment:.12e} {level:.6e} {middle['ref'] * factor:.12e} {middle['ptat'] * factor:.12e}\n")
 
 
-def write_noise(folder, density=20e-9):
+def write_noise(folder, densities=None):
+    """White noise at each bias node, 20 nV/rtHz unless densities[node] says otherwise."""
     frequencies = np.logspace(0, 8, 81)
     for ring in trim.CHANNELS:
         for node in trim.NOISE_NODES:
+            density = (densities or {}).get(node, 20e-9)
             with open(os.path.join(folder, trim.noise_file(ring, node)), "w") as handle:
                 handle.write("frequency onoise_spectrum\n")
                 for frequency in frequencies:
                     handle.write(f"{frequency:.8e} {density:.8e}\n")
+
+
+def write_bias(folder, name="trim_bias.txt"):
+    """A bias file with gm / I of 20 and 10 /V at REF's vh and vl, and 15 and 25 /V at PTAT's."""
+    shutil.copy(case(name), os.path.join(folder, trim.BIAS_FILE))
 
 
 def sweep_currents(ref_ppm=0.0, ptat_ppm=2470.0):
@@ -85,6 +93,7 @@ def write_sample(folder, periods, ref_ppm=0.0, ptat_ppm=2470.0, vdd=VDD, supply_
                 write_run(folder, ring, supply, index, level, 1 / periods[ring](level[ring], supply))
     write_wake(folder, middle)
     write_noise(folder)
+    write_bias(folder)
     return currents
 
 
@@ -246,9 +255,178 @@ def test_wake_noise_and_start_are_fitted(tmp_path):
     assert result["ref_wake_error"] == pytest.approx(0.01, rel=2e-2)
     assert result["ptat_wake_tau"] == pytest.approx(5e-6, rel=2e-2)
     assert result["ptat_start_fraction"] == pytest.approx(0.25, abs=5e-3)
+    # rings with no b, so the whole period follows the current
     window = 1024 / 32e6
-    voltage = math.hypot(*(2 * [20e-9 * math.sqrt(1 / (2 * window))]))
-    assert result["ref_noise_sigma"] == pytest.approx(trim.model_fit.relative_current_noise(voltage, 27.0), rel=5e-2)
+    voltage = 20e-9 * math.sqrt(1 / (2 * window))
+    assert result["ref_noise_sigma"] == pytest.approx(math.hypot(20 * voltage, 10 * voltage), rel=5e-2)
+
+
+def test_noise_takes_each_node_gm_over_current_and_the_period_share(tmp_path):
+    print("converting 20 and 40 nV/rtHz at vh and vl, with a / I of 32 ns against b of 8 ns for REF")
+    periods = {"ref": lambda current, supply: 1.6e-14 / current + 8e-9,
+               "ptat": lambda current, supply: 1.5e-14 / current + 6e-9}
+    write_sample(str(tmp_path), periods)
+    write_noise(str(tmp_path), {"vh": 20e-9, "vl": 40e-9})
+    result, figures = trim.measure(str(tmp_path), VDD, 27.0, 1)
+
+    # both nodes seen over one window at 1 / 40 ns
+    frequencies = np.logspace(0, 8, 81)
+    window = 1024 * 40e-9
+    vh, vl = (trim.model_fit.window_noise(frequencies, np.full(81, density), window) for density in (20e-9, 40e-9))
+
+    # REF carries a flat 0.5 uA, PTAT 0.45 uA at 2470 ppm/K from 50 C, both read at the bench's 27 C
+    ref_share = 32e-9 / 40e-9
+    ptat_fast = 1.5e-14 / (0.45e-6 * (1 + 2470e-6 * (27.0 - 50.0)))
+    ptat_share = ptat_fast / (ptat_fast + 6e-9)
+    assert result["ref_noise_sigma"] == pytest.approx(ref_share * math.hypot(20 * vh, 10 * vl), rel=2e-3)
+    assert result["ptat_noise_sigma"] == pytest.approx(ptat_share * math.hypot(15 * vh, 25 * vl), rel=2e-3)
+    assert figures["ref_noise_ppm"] == pytest.approx(result["ref_noise_sigma"] * 1e6, rel=1e-12)
+    assert figures["ptat_noise_ppm"] == pytest.approx(result["ptat_noise_sigma"] * 1e6, rel=1e-12)
+
+
+def test_bias_file_gives_each_diode_gm_over_current():
+    print("reading gm / I of four diodes from an operating point file")
+    bias = trim.read_bias(case("trim_bias.txt"), 27.0)
+    assert bias == {"ref": {"vh": pytest.approx(20.0), "vl": pytest.approx(10.0)},
+                    "ptat": {"vh": pytest.approx(15.0), "vl": pytest.approx(25.0)}}
+
+
+@pytest.mark.parametrize("name", ["trim_bias_garbled.txt", "trim_bias_cut.txt", "trim_bias_missing.txt",
+                                  "trim_bias_negative.txt", "trim_bias_steep.txt", "trim_sweep_cut.txt",
+                                  "absent.txt"])
+def test_bad_bias_file_fails(name):
+    print(f"reading {name} as an operating point file")
+    with pytest.raises(MeasureError):
+        trim.read_bias(case(name), 27.0)
+
+
+def test_steep_diode_is_read_where_q_over_kt_allows():
+    print("reading 40 /V at 0 C, which lies above q / kT only at 27 C")
+    assert trim.read_bias(case("trim_bias_steep.txt"), 0.0)["ref"]["vl"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("name", ["trim_bias_missing.txt", "trim_bias_garbled.txt"])
+def test_sample_without_gm_over_current_fails(tmp_path, name):
+    print(f"fitting a sample whose operating point file is {name}")
+    write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
+    write_bias(str(tmp_path), name)
+    with pytest.raises(MeasureError, match="trim_bias"):
+        measure(str(tmp_path))
+
+
+# figures of a fitted model
+
+def known_model(ref_c1=-1e-3, ref_s1=0.1):
+    """Rings of T = a V / 1.2 / I + b on currents i0 (1 + c1 (T - 50)) (1 + s1 (V - 1.2))."""
+    result = {"ref_noise_sigma": 2e-3, "ptat_noise_sigma": 3e-3}
+    for ring, i0, c1, s1, a, b in (("ref", 0.5e-6, ref_c1, ref_s1, 1.6e-14, 8e-9),
+                                   ("ptat", 0.55e-6, 2.5e-3, 0.0, 1.5e-14, 6e-9)):
+        result.update({f"{ring}_i0": i0, f"{ring}_c1": c1, f"{ring}_c2": 0.0, f"{ring}_c3": 0.0, f"{ring}_s1": s1})
+        for supply in trim.SUPPLIES:
+            result[f"{ring}_a_{trim.model_fit.supply_tag(supply)}"] = a * supply / 1.2
+            result[f"{ring}_b_{trim.model_fit.supply_tag(supply)}"] = b
+    return result
+
+
+def model_figures(tmp_path, result, vdd=VDD):
+    write_sweep(str(tmp_path), min(trim.SUPPLIES, key=lambda supply: abs(supply - vdd)), sweep_currents())
+    return trim.figures(str(tmp_path), result, vdd)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.32])
+def test_ratio_at_50c_of_known_model(tmp_path, vdd):
+    print(f"reading f_PTAT / f_REF at 50 C and {vdd} V")
+    figures = model_figures(tmp_path, known_model(), vdd)
+    ref = 1.6e-14 * vdd / 1.2 / (0.5e-6 * (1 + 0.1 * (vdd - 1.2))) + 8e-9
+    ptat = 1.5e-14 * vdd / 1.2 / 0.55e-6 + 6e-9
+    assert figures["ratio_50c"] == pytest.approx(ref / ptat, rel=1e-9)
+    assert figures["ratio_50c"] > 1.1
+    assert figures["gain_ratio"] > 0
+
+
+@pytest.mark.parametrize("ref_c1, ref_s1, temperature, supply", [(-1e-3, 0.1, 100.0, 1.32), (1e-3, 2.0, 0.0, 1.08)])
+def test_lowest_reference_frequency_of_known_model(tmp_path, ref_c1, ref_s1, temperature, supply):
+    print(f"finding the lowest f_REF, which lies at {temperature:g} C and {supply} V")
+    figures = model_figures(tmp_path, known_model(ref_c1, ref_s1))
+    current = 0.5e-6 * (1 + ref_c1 * (temperature - 50.0)) * (1 + ref_s1 * (supply - 1.2))
+    expected = 1e-6 / (1.6e-14 * supply / 1.2 / current + 8e-9)
+    assert figures["f_ref_min_mhz"] == pytest.approx(expected, rel=1e-9)
+    # the PTAT ring's lowest frequency lies elsewhere, and the corner's f_REF above
+    ptat_lowest = 1e-6 / (1.5e-14 * 1.32 / 1.2 / (0.55e-6 * 0.875) + 6e-9)
+    assert figures["f_ref_min_mhz"] != pytest.approx(ptat_lowest, rel=1e-2)
+    assert figures["f_ref_min_mhz"] < figures["f_ref_mhz"]
+
+
+def test_figures_print_as_signoff_reads_them(tmp_path, capsys):
+    print("printing a known model's figures")
+    figures = model_figures(tmp_path, known_model())
+    assert trim.ringmeter.report("trim", figures) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(lines["ratio_50c"]) == pytest.approx(figures["ratio_50c"], rel=1e-5)
+    assert float(lines["f_ref_min_mhz"]) == pytest.approx(figures["f_ref_min_mhz"], rel=1e-5)
+    assert "gain_ratio" in lines
+
+
+# conditions of the trim
+
+def test_insertions_share_a_noise_group_and_readings_do_not():
+    print("checking the noise groups of the trim's conditions")
+    conditions = trim.trim_conditions()
+    count = len(trim.INSERTIONS_C) * trim.INSERTION_CONVERSIONS
+    insertions, readings = conditions[:count], conditions[count:]
+    for index, temperature in enumerate(trim.INSERTIONS_C):
+        block = insertions[index * trim.INSERTION_CONVERSIONS:(index + 1) * trim.INSERTION_CONVERSIONS]
+        assert {condition[:2] for condition in block} == {(temperature, trim.TRIM_SUPPLY)}
+        assert {condition[2] for condition in block} == {index}
+    groups = [condition[2] for condition in readings]
+    assert groups == list(range(len(trim.INSERTIONS_C), len(trim.INSERTIONS_C) + len(readings)))
+    assert len(readings) == len(trim.READINGS_C) * len(trim.SUPPLIES)
+
+
+def test_model_holds_noise_over_each_insertion(tmp_path):
+    print("running a model with 1 % noise through the trim's conditions")
+    lines = [line for line in open(case("model_typical.params")).read().splitlines()
+             if not line.startswith(("ref_noise_sigma ", "ptat_noise_sigma "))]
+    parameters = tmp_path / "noisy.params"
+    parameters.write_text("\n".join(lines + ["ref_noise_sigma 1e-2", "ptat_noise_sigma 1e-2"]) + "\n")
+    binary = trim.model_fit.compile_runner(str(tmp_path))
+    rows = trim.model_fit.run_model(binary, str(tmp_path), str(parameters), trim.trim_conditions(), 17)
+    count = trim.INSERTION_CONVERSIONS
+    cold, hot = rows[:count], rows[count:2 * count]
+    assert all(row == cold[0] for row in cold) and all(row == hot[0] for row in hot)
+    readings = rows[2 * count:]
+    assert len({row[3] for row in readings}) == len(readings)
+
+
+# deck
+
+def test_deck_reads_each_diode_before_the_noise(tmp_path):
+    print("writing the deck for a ring with its local bias diodes")
+    deck = trim.write_deck(str(tmp_path), "/run/header.spice", case("trim_ring_diodes.spice"), VDD, 27.0)
+    with open(deck) as handle:
+        text = handle.read()
+    lines = text.splitlines()
+    assert "let gm_ref_vh = @n.xdut.xring_ref.xm_diode_p.nsg13_lv_pmos[gm]" in lines
+    assert "let ids_ptat_vl = @n.xdut.xring_ptat.xm_diode_n.nsg13_lv_nmos[ids]" in lines
+    written = next(line for line in lines if line.startswith(f"wrdata {trim.BIAS_FILE} "))
+    assert written.split()[2:] == [name for ring in trim.CHANNELS for node in trim.NOISE_NODES
+                                   for name in trim.bias_vectors(ring, node)]
+    assert lines.index("save all") < lines.index("op", lines.index("save all")) < lines.index(written) < \
+        next(index for index, line in enumerate(lines) if line.startswith("noise "))
+
+
+@pytest.mark.parametrize("change", ["missing", "wrong gate", "wrong model"])
+def test_deck_for_ring_without_its_diodes_fails(tmp_path, change):
+    print(f"writing the deck for a ring with its PMOS diode {change}")
+    with open(case("trim_ring_diodes.spice")) as handle:
+        text = handle.read()
+    line = next(line for line in text.splitlines() if line.startswith("XM_DIODE_P "))
+    changed = {"missing": "", "wrong gate": line.replace("VH_RING VH_RING VDD", "VH_RING VL_RING VDD"),
+               "wrong model": line.replace("sg13_lv_pmos", "sg13_hv_pmos")}[change]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text.replace(line, changed))
+    with pytest.raises(MeasureError, match="XM_DIODE_P"):
+        trim.write_deck(str(tmp_path), "/run/header.spice", str(netlist), VDD, 27.0)
 
 
 @pytest.mark.parametrize("ptat_ppm", [2470.0, -1500.0])
@@ -274,12 +452,12 @@ def test_level_missed_by_the_injection_fails(tmp_path):
 
 # missing and garbled ngspice output
 
-@pytest.mark.parametrize("name", ["run", "wake", "noise"])
+@pytest.mark.parametrize("name", ["run", "wake", "noise", "bias"])
 def test_missing_file_fails(tmp_path, name):
     print(f"checking a sample with its {name} file missing")
     write_sample(str(tmp_path), gain_periods({"ref": 64e12, "ptat": 80e12}))
     removed = {"run": trim.run_file("ref", 1.32, 0), "wake": trim.WAKE_FILE,
-               "noise": trim.noise_file("ptat", "vl")}[name]
+               "noise": trim.noise_file("ptat", "vl"), "bias": trim.BIAS_FILE}[name]
     os.remove(os.path.join(str(tmp_path), removed))
     with pytest.raises(MeasureError, match="no such file"):
         measure(str(tmp_path))

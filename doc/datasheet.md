@@ -145,9 +145,22 @@ it is not built yet.
 
 The noise figure is an estimate, because ngspice's devices make no noise in a transient.
 It comes from a .noise run of each sample's own circuit with the rings stopped, at each
-ring's two local bias nodes, weighted as it is seen from one conversion to the next and
-converted to current with the weak-inversion gm / I of the transmission gates, which
-makes it an upper bound. It enters the model as a seeded random term a conversion.
+ring's two local bias nodes V_H and V_L, weighted as it is seen from one conversion to the
+next. Each node's voltage noise is converted to current with the gm / I of the diode that
+sets that node, from the operating point of the same run, and the two nodes are added as
+independent. Only the part of the period that scales with 1 / I, a / I / (a / I + b),
+follows the current, so the ring's frequency noise is that current noise times this
+share. The transmission gates' own noise is not in the figure. The model draws the noise
+as a seeded random term once for each insertion and holds it over that insertion's
+conversions, since flicker noise does not average away over conversions in a row, and
+draws it afresh for each reading.
+
+The noise and inaccuracy rows of the table come from the run of b59e3ca, which converted
+the noise with the weak-inversion gm / I of the transmission gates over the whole period,
+an upper bound, and drew it afresh for each conversion. With the conversion above, the
+noise is 0.086 to 0.116 % rms (REF) and 0.082 to 0.099 % rms (PTAT) a conversion over 20
+samples (trim bench at tt, schematic rings on VDD, extracted core, uncommitted tree of
+2026-12-25; design notes, Model and trim).
 
 The model takes each ring's period as T = a / I + b. At the corner's supply, a and b come
 from two currents; at the other two supplies, b comes from one current and a is scaled in

@@ -344,6 +344,48 @@ to VDD at its output, the frequency plan taken again (the frequency ratio of two
 capacitors retuned for f_REF near 26 MHz. Since the feed is a current source, a ring's
 edges should no longer reach VDD, which is the path suspected in the lock pull.
 
+**A ring with its own local bias on V_RING runs too slowly at ss.** A ring was written
+after the rules of the architecture (Ring supply), as a development netlist run alone
+and not yet in the macro. It takes one copy of each incoming line: eight 2/1 µm PMOS
+copies of V_H, as many as the master has, cascoded into stacked NMOS diodes of 4/1 over
+2/5 µm that set its own V_L and a cascode line, and a 1/4 µm NMOS copy of V_L into a
+0.5/16 µm PMOS diode for the PMOS cascodes' gate. A 2/5 µm copy of the local V_L sets a
+4/2 µm PMOS diode, whose 16/2 µm copy, about four channel currents, feeds V_RING through
+an 8/2 µm cascode and a series switch that opens in power-down. A PMOS diode of 8/2 µm
+over an NMOS diode of 8/2 µm is the shunt, with a 20 µm MIM on V_RING; V_RING is pulled
+to VSS in power-down. The PMOS diode of the gates' V_H (2/2 µm), the enable inverters,
+the NAND, three minimum inverters with gates of 1/0.5 µm (PMOS) and 0.5/1 µm (NMOS), node
+capacitors of 0.3/0.3 µm and two buffer inverters sit on V_RING; a 1.5/4 µm load on the
+local V_L takes the ring's draw while it is stopped; a cross-coupled level shifter, reset
+in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA and
+1.94 I0, at 1.08 and 1.32 V, after the ideal channel of the linearity bench, by hand on
+2026-12-25 (257 to 396 CPU s a corner):
+
+| Attempt | Corner | f at I0, 1.08 / 1.32 V | V_RING at I0, 1.94 I0 | Ratio change, 1.08 to 1.32 V |
+|---|---|---|---|---|
+| PMOS on V_RING with their n-well on VDD | tt, 27 °C | 32.35 / 33.84 MHz | 0.645 / 0.671 V at I0 over the supply | not run (f +4.6 %) |
+| n-well on V_RING | tt, 27 °C | 27.20 / 27.25 MHz | 0.585, 0.647 V | +0.038 % |
+| the same | ss, 0 °C | 16.97 / 17.04 MHz | 0.715, 0.772 V | +0.037 % |
+| the same | ff, 100 °C | 36.99 / 37.24 MHz | 0.400, 0.473 V | -0.15 % |
+| gates of 2/0.5 and 1/1 µm | tt, 27 °C | 26.02 / 26.15 MHz | 0.573, 0.631 V | -0.003 % |
+| the same | ss, 0 °C | stopped at 1.08 V ("timestep too small" at 3.67 µs, node vdd); 20.16 MHz at 1.32 V | 0.699, 0.753 V at 1.32 V | not measured |
+
+In the first attempt the shunt's PMOS and the ring's PMOS sat in an n-well on VDD, so
+their threshold rose with VDD by the body effect and V_RING rose by 26 mV over the
+supply while the feed's current moved by 1 %. With the n-well on V_RING, V_RING moves by
+0.7 to 1.2 mV over the supply, and V0 is about 92 mV per e-fold of the channel current
+(0.585 to 0.647 V from I0 to 1.94 I0 at tt). The ratio change meets the 0.05 % at tt and
+ss but not at ff and 100 °C, where V_RING is only 0.40 V. The ring runs at 27 MHz at tt
+but at 17 MHz at ss and 0 °C, against the 22 MHz of the frequency plan: V_RING follows
+the shunt's two thresholds, from 0.40 V (ff, 100 °C) to 0.72 V (ss, 0 °C), so the swing
+that each stage charges grows at ss while the inverters run near their thresholds. The
+frequency ratio of I0 and 1.94 I0 is 2.07 at ss, more than the current ratio, because
+V_RING rises with the current. Gates of twice the width cost 4 % at tt (26.0 against
+27.2 MHz), where their capacitance outweighs their current, but gained 18 % at ss and
+0 °C (20.2 against 17.0 MHz at 1.32 V), so the gates' drive sets the ring's speed at ss;
+that run stopped at 1.08 V. None of this ring is in the macro; its speed at ss, its
+ratio change at ff and the stop at ss are open.
+
 ## Gate current stops the simulator
 
 The "timestep too small" stops that ended the first cut's slow wakeup and supply runs were
@@ -652,9 +694,9 @@ gate current off used the kit's own models. A copy needs absolute include paths.
 
 The trim bench fits the real-number model to each sample's own block runs (three .dc
 temperature sweeps of the core at 1.08, 1.2 and 1.32 V, eight single-ring runs, a wake-up
-run and four .noise runs in one ngspice run), then runs the model in Icarus through the
-insertions and readings. The model bench fits the model the same way at 27 °C and sets it
-against a whole-circuit conversion.
+run, an operating point and four .noise runs in one ngspice run), then runs the model in
+Icarus through the insertions and readings. The model bench fits the model the same way
+at 27 °C and sets it against a whole-circuit conversion.
 
 **Both rings together cost twice one ring alone.** A first cut ran the two rings at once
 at the supplies other than the corner's, to save runs. Each such run took 37 to 38 CPU s
@@ -678,11 +720,53 @@ about 0.25 µV/√Hz at 100 kHz (.noise of the extracted core and schematic ring
 stopped). Integrated from 1 Hz through the window's sinc it gave 0.57 % rms of frequency,
 and the figure grows with the span chosen. The noise is now taken as it is seen from one
 conversion to the next (half the mean square difference of two windows in a row), which
-falls as f² below the window's rate, so flicker gives a finite figure: 0.23 % rms a
-ring at tt. It is converted to current with gm / I = 1 / (1.3 V_T) of the transmission
-gates, an upper bound. Which devices carry the noise has not been split. The diodes that
-set V_H and V_L at each ring are 0.5 by 0.5 µm, the smallest gates on the path, and are
-the first suspects, as they are for the rings' gain spread in the mismatch set.
+falls as f² below the window's rate, so flicker gives a finite figure, 0.23 % rms a
+ring at tt with the first conversion to current, gm / I = 1 / (1.3 V_T) of the
+transmission gates over the whole period, an upper bound. Which devices carry the noise
+has not been split. The diodes that set V_H and V_L at each ring are 0.5 by 0.5 µm, the
+smallest gates on the path, and are the first suspects, as they are for the rings' gain
+spread in the mismatch set.
+
+**The weak-inversion bound put the rings' noise about twice too high.** Each node's
+voltage noise over one window is now converted to current with the gm / I of the diode
+that sets the node, XM_DIODE_P on V_H and XM_DIODE_N on V_L, which stands in for the
+transmission gates on the same line. The deck reads gm and the drain current of both
+diodes of each ring from an operating point before the noise runs and writes them to
+`trim_bias.txt`. A gm / I above q / kT stops the bench as a misread operating point. The
+two nodes are added as independent, and the sum is multiplied by the share of the period
+that scales with 1 / I, a / I / (a / I + b) of the model at the bench's temperature and
+the corner supply, since b does not follow the current. The gates' own channel noise is
+still left out. In the trim bench at tt (schematic rings on VDD, extracted core,
+uncommitted tree of 2026-12-25, 20 samples, 17.7 CPU minutes):
+
+| Trim bench at tt, 20 samples | Value |
+|---|---|
+| Noise over one window at V_H, V_L | 66 to 71 µV, 33 to 34 µV rms |
+| gm / I of the V_H diode, V_L diode | 13.7 to 18.0 /V, 22.3 to 24.2 /V (the bound was 29.7 /V) |
+| Share of the period that scales with 1 / I | 0.66 to 0.81 |
+| REF ring's noise a conversion | 860 to 1163 ppm rms |
+| PTAT ring's noise a conversion | 821 to 985 ppm rms |
+| Inaccuracy after trim, 1.08 to 1.32 V | 4.98 to 23.8 °C |
+| The same with the linear formula only | 6.03 to 24.5 °C |
+| The same read at 1.2 V alone | 1.15 to 3.99 °C |
+| The same without the noise term | 5.25 to 23.2 °C |
+| f_PTAT / f_REF at 50 °C (`ratio_50c`) | 0.884 to 1.613, sigma over mean 0.155 |
+| Lowest f_REF from 0 to 100 °C and 1.08 to 1.32 V (`f_ref_min_mhz`) | 17.2 to 28.2 MHz, 7 samples under 22 MHz |
+
+The noise is still about ten times the 0.01 % a ring of the budget. The supply share,
+from rings still on VDD, sets the worst figures, and the noise term moves a sample's
+worst figure by -0.6 to +3.1 °C. The sigma over mean is taken with the sample standard
+deviation. The two new figures are read from the model without noise, `ratio_50c` at the
+corner supply and `f_ref_min_mhz` over the readings' temperatures and the three supplies.
+
+**An insertion's conversions share one noise draw.** The model drew the noise afresh for
+each conversion, so the mean of an insertion's 8 conversions took a √8 credit that flicker
+noise, seen as the difference of two windows in a row, does not give. The trim bench now
+writes a noise group beside each condition for the model. The model's runner draws both
+rings' noise once when a group starts and holds it over the group's conversions, and the
+trim bench gives each insertion one group and each reading its own. A condition without
+a group draws its own, and the runner stops on a group that is not a whole number or that
+comes back after a later one.
 
 **The model read 1.5 LSB above the whole circuit at tt.** The first model bench run
 (tt, 27 °C, `signoff sim` of the model bench, 1973 CPU s) gave a model code of 1257 with
@@ -773,8 +857,9 @@ the kit's tc1 and tc2 of the two resistors, the model of the nominal tt circuit 
 noise, trimmed and read at 1.2 V, still erred by 1.22 °C. A least-squares fit of its
 residual gave K = -0.86e-3 per °C, which leaves 0.37 °C (trim bench's block runs at tt and
 27 °C, run by hand, and the model in Icarus). K is now -0.86e-3. Read at 1.08 and 1.32 V as
-well, the same part errs by 12.1 °C, because the rings still run on VDD. With the noise
-estimate it errs by 3.9 °C at 1.2 V and 14.9 °C over the supply.
+well, the same part errs by 12.1 °C, because the rings still run on VDD. With the first
+noise estimate, drawn afresh for each conversion, it erred by 3.9 °C at 1.2 V and 14.9 °C
+over the supply.
 
 ## Benches
 
@@ -807,6 +892,23 @@ accumulate. The other ring's phase explains only 0.06 % of it. The band is now h
 the mean frequency over gates of 16 periods, which scatter by 0.02 to 0.06 %. Each
 gate is judged at its last edge, so a ramp reads about half a gate (0.27 µs at
 30 MHz) later than its true crossing.
+
+**The wakeup bench's record was too short for the settle error.** The bench now prints,
+beside t_settle_us, the error of f_REF as the window opens against its settled value:
+the mean frequency over REF counts 112 to 144 (32 periods, which scatter by about
+25 ppm) against the mean over counts 224 to 288, counted from EN. The record used to end
+at 12 µs. It now stops at 12 µs, reads the time of REF's rising edge 100 and its period
+near 11 µs, and resumes to 24 periods past count 288. A first cut ran on to 40 periods
+past count 384 from REF's first edge: at tt (`signoff sim` of the wakeup bench, rings on
+VDD) it read 0.0043 % at 0 °C in 707 CPU s, and at 100 °C it ended at count 378,
+because the first edge came at 1.5 µs, well before the ring ran at speed. A second cut
+with the settled span at counts 224 to 288, still counted from the first edge, read
+0.0004 % (0 °C) and 0.031 % (100 °C) on the same records at tt and 0.0057 % at slow
+and 0 °C in 493 CPU s, and at slow and 100 °C it ended at count 278: REF's first edge
+came at 2.2 µs, edge 16 at 5.2 µs, and the ring ran within 0.03 % of its final
+frequency only from edge 64 on. Counting from edge 100 mends that. The settled span
+stops at count 288 because every count beyond it lengthens each run; a drift after
+count 288 is not in the figure.
 
 
 **signoff reads every `name = value` line of a run as a figure.** ngspice's `meas`
