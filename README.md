@@ -54,8 +54,8 @@ rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it
 ## Results
 
 Each figure comes from the whole CI run (`.ci/run` on a clean clone, empty HOME) of
-commit b59e3ca, which took 74.3 minutes on 8 cores and ended SIGNOFF PASS for
-current_core and SIGNOFF OPEN for dahrin. Every row of the macro is judged
+commit d2a3308, which took 111 minutes on 8 cores and ended SIGNOFF PASS for
+current_core and SIGNOFF OPEN for dahrin, with 18 of 27 items met. Every row of the macro is judged
 with the core extracted from its layout and the rings as schematics ("extracted" below),
 or on the real-number model fitted to block runs of that circuit ("model"). Corners are
 those of the specification: tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs)
@@ -68,6 +68,7 @@ and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. The data
 | conversion_time | at most 60 µs | 49.6 to 56.9 µs (worst at fast, 100 °C) | extracted | met |
 | code_slope | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | extracted | met |
 | wakeup | at most 20 µs | 3.18 to 6.55 µs | extracted | met |
+| wakeup_settle_error (own) | within ±0.05 % | 0.0004 to 0.031 % (worst at tt, 100 °C); margin 0.019 % | extracted | met |
 | supply_current | at most 20 µA | 17.79 µA | extracted and Liberty | met |
 | energy (stretch) | at most 1 nJ | 1.059 nJ | extracted and Liberty | missed, gates nothing |
 | powerdown_current | at most 1 µA | 0.259 µA after an abort and a restart | extracted | met |
@@ -78,9 +79,11 @@ and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. The data
 | logic setup and hold slack, route violations | at least 0, 0 | 11.95 ns, 0.147 ns, 0 | routed logic | met |
 | model_agreement | within 2 LSB | 2 (tt), 0 (slow), 2 LSB (fast) | model and extracted | met, no margin at tt and fast |
 | supply_shift | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast); the model's own 11.5, 3.1, 11.6 °C | extracted, model | unmet |
-| inaccuracy | within ±2.5 °C | 25.4 °C worst; 5.9 °C read at 1.2 V alone | model | unmet |
+| inaccuracy | within ±2.5 °C | 23.8 °C worst; 1.16 to 3.99 °C read at 1.2 V alone; 2.85 to 23.2 °C without noise | model | unmet |
 | ring_b_share, ring_ratio_change (own) | within ±1 %, ±0.05 % | 17.2 to 31.9 %, 1.0 to 4.7 % | schematic ring | unmet |
 | ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.700 to 2.062; 15 samples low, 3 high | model | unmet |
+| ring_ratio_spread (own, 20 samples) | sigma/mean at most 0.02 | 0.144 (fast) to 0.155 (tt) | model | unmet |
+| ring_ref_frequency (own, 20 samples) | at least 22 MHz | 16.11 to 28.20 MHz; 30 of 60 samples under 22 | model | unmet |
 | lock_pull (own) | at most 20 % | 77.3 % (tt), 12.3 % (slow), 22.9 % (fast) | extracted | unmet |
 | current_core DRC, LVS and start-up (own configuration) | clean, match, 50 ms | no violation, 97 devices match, 0.012 to 9.45 ms | layout, extracted | met |
 
@@ -101,31 +104,33 @@ at 1e-4 (design notes, Model and trim).
 
 ### CPU time
 
-The CPU time of each bench in the whole CI runs of b59e3ca and of b17aa1f (whose benches
-differ only in the lock bench's four processes at a time), from the CPU time that each
-run prints where it prints one, and from its files' times otherwise (marked ~). Both ran
-on the same 8-core machine on a clean clone, and every figure of the two runs is the
-same; in the second, every bench took about 35 % more CPU time, the top runs on the same
-deck included, so the machine ran slower.
+The CPU time of each bench in the whole CI run of d2a3308, and in that of b59e3ca for
+comparison, from the CPU time that each run prints where it prints one, and from its
+files' times otherwise (marked ~). Both ran on the same 8-core machine on a clean clone.
+In the run of d2a3308 the decks that start together, eight processes on 8 cores (top,
+model, power), took up to twice their CPU time of the earlier run on unchanged decks,
+while those that run later beside fewer processes (lock, ring_linearity) took what they
+took before; the wakeup runs are longer by design (their record now runs to REF count
+288), and the trim samples read an operating point before their noise runs.
 
-| Bench | Runs | b59e3ca: CPU minutes a run | Total | b17aa1f: CPU minutes a run | Total |
+| Bench | Runs | d2a3308: CPU minutes a run | Total | b59e3ca: CPU minutes a run | Total |
 |---|---|---|---|---|---|
-| top | 7 | 19.0 to 25.6 | 156 | 25.8 to 35.6 | 213 |
-| model | 3 | 24.1 to 31.0 | 82 | 30.9 to 39.0 | 105 |
-| trim | 60 | 1.04 to 1.28 | 69 | 1.26 to 1.71 | 89 |
-| lock | 3 | 36.1 to 39.9 | 115 | 34.8 to 37.9 | 110 |
-| power | 1 | 22.1 | 22 | 30.2 | 30 |
-| supply | 3 | ~10.5 to 19.7 | ~46 | ~12.3 to 22.2 | ~53 |
-| wakeup | 6 | ~3.5 to 7.6 | ~32 | ~4.4 to 8.6 | ~38 |
-| slope | 3 | ~5.2 to 8.3 | ~21 | ~6.2 to 9.9 | ~25 |
-| ring_linearity | 6 | 2.8 to 3.4 | 19 | 3.0 to 3.8 | 21 |
-| powerdown | 1 | 2.1 | 2.1 | 3.0 | 3.0 |
-| flow | 1 | 0.9 | 0.9 | 1.1 | 1.1 |
+| top | 7 | 34.5 to 48.5 | 292 | 19.0 to 25.6 | 156 |
+| model | 3 | 40.7 to 49.2 | 136 | 24.1 to 31.0 | 82 |
+| trim | 60 | 1.38 to 2.29 | 115 | 1.04 to 1.28 | 69 |
+| lock | 3 | 32.9 to 35.5 | 103 | 36.1 to 39.9 | 115 |
+| power | 1 | 42.7 | 43 | 22.1 | 22 |
+| supply | 3 | ~14.4 to 21.8 | ~56 | ~10.5 to 19.7 | ~46 |
+| wakeup | 6 | 7.7 to 10.9 | 56 | ~3.5 to 7.6 | ~32 |
+| slope | 3 | ~7.3 to 11.3 | ~29 | ~5.2 to 8.3 | ~21 |
+| ring_linearity | 6 | 2.5 to 3.8 | 20 | 2.8 to 3.4 | 19 |
+| powerdown | 1 | 4.0 | 4.0 | 2.1 | 2.1 |
+| flow | 1 | 1.2 | 1.2 | 0.9 | 0.9 |
 | loop, startup, logic | 13 | under 0.1 | under 1 | under 0.1 | under 1 |
 
-The run of b59e3ca took 74.3 minutes and that of b17aa1f 88.8 minutes, against the 80
-asked for. The lock runs start at 50 to 66 minutes and end each run; the plan's caps a run
-are on the pending list (bench_cpu_caps).
+The run of d2a3308 took 111 minutes (855 CPU minutes) and that of b59e3ca 74.3 minutes,
+against the 75 planned and CI's limit of 120; the plan's caps a run are on the pending
+list (bench_cpu_caps).
 
 ## Commands
 

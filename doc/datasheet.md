@@ -98,8 +98,8 @@ that start with `#` record the insertions behind it.
 
 ## Characteristics
 
-Every figure below comes from the whole CI run of commit b59e3ca (`.ci/run` on a clean
-clone with an empty HOME, 74.3 minutes on 8 cores), unless the row says otherwise. Corners
+Every figure below comes from the whole CI run of commit d2a3308 (`.ci/run` on a clean
+clone with an empty HOME, 111 minutes on 8 cores), unless the row says otherwise. Corners
 are tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast (ff, 1.32 V, bcs),
 at the temperatures that each row asks for. "Extracted" means the current core extracted
 from its layout with the rings and the logic's buffers as schematics, and the logic
@@ -114,6 +114,7 @@ the pending list (`signoff/pending`) with their reasons.
 | EN rising to DONE | at most 60 µs | 49.6 to 56.9 µs (worst at fast) | 3.1 µs | extracted | met |
 | Code slope, 0 to 100 °C | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | 0.86 LSB/°C | extracted | met |
 | Wake-up to 1 % of both ring frequencies | at most 20 µs | 3.18 to 6.55 µs | 13.5 µs | extracted | met |
+| f_REF over REF counts 112 to 144 against counts 224 to 288, every corner at 0 and 100 °C | within ±0.05 % (own rule) | 0.0004 to 0.031 % | 0.019 % | extracted | met |
 | Supply current while converting, tt, 27 °C | at most 20 µA | 17.79 µA (9.49 analog, 8.31 logic from OpenSTA) | 2.21 µA | extracted and Liberty | met |
 | Energy per conversion, tt (stretch) | at most 1 nJ | 1.059 nJ | | extracted and Liberty | missed, gates nothing |
 | Analog power-down current, fast, 100 °C, after an abort and a restart | at most 1 µA | 0.259 µA | 0.741 µA | extracted | met |
@@ -125,12 +126,15 @@ the pending list (`signoff/pending`) with their reasons.
 | Model against the whole circuit, 27 °C | within 2 LSB | 2 (tt), 0 (slow), 2 LSB (fast) | 0 LSB | model and extracted | met |
 | Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast) | | extracted | unmet |
 | The model's own code shift, 27 °C | | 11.5 (tt), 3.1 (slow), 11.6 °C (fast) | | model | printed |
-| Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 25.4 °C worst | | model | unmet |
-| Inaccuracy read at 1.2 V alone | | 2.4 to 5.9 °C | | model | printed |
-| Inaccuracy without the noise term | | 2.8 to 23.2 °C | | model | printed |
-| Inaccuracy with the linear formula only | | 5.1 to 26.1 °C | | model | printed |
-| Noise of each ring's frequency a conversion, from .noise | | 0.19 to 0.25 % rms | | estimate | printed |
+| Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 23.8 °C worst (4.4 to 23.8 °C over the samples) | | model | unmet |
+| Inaccuracy read at 1.2 V alone | | 1.16 to 3.99 °C | | model | printed |
+| Inaccuracy without the noise term | | 2.85 to 23.2 °C | | model | printed |
+| Inaccuracy with the linear formula only | | 4.64 to 24.5 °C | | model | printed |
+| Noise of each ring's frequency a conversion, from .noise | | 0.085 to 0.116 % rms (REF), 0.074 to 0.105 % rms (PTAT) | | estimate | printed |
 | f_PTAT / f_REF at 0 and 100 °C over 20 samples | 1.03 to 1.94 (own rule) | 0.700 to 2.062 (18 of 60 samples outside) | | model | unmet |
+| Spread of f_PTAT / f_REF at 50 °C, sigma over mean of 20 samples | at most 0.02 (own rule) | 0.144 (fast), 0.153 (slow), 0.155 (tt) | | model | unmet |
+| Lowest f_REF, 0 to 100 °C, 1.08 to 1.32 V, 20 samples | at least 22 MHz (own rule) | 16.11 to 28.20 MHz (30 of 60 samples under 22) | | model | unmet |
+| Gain ratio of the two rings (frequency over current) | | 0.606 to 1.148 | | model | printed |
 | Logic bench mismatches | 0 | 0 (329 checks) | | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 (RTL and synthesised netlist) | | Icarus | met |
 | Setup slack, slow and fast with 5 % derate | at least 0 | 11.95 ns | 11.95 ns | routed logic | met |
@@ -155,12 +159,10 @@ as a seeded random term once for each insertion and holds it over that insertion
 conversions, since flicker noise does not average away over conversions in a row, and
 draws it afresh for each reading.
 
-The noise and inaccuracy rows of the table come from the run of b59e3ca, which converted
-the noise with the weak-inversion gm / I of the transmission gates over the whole period,
-an upper bound, and drew it afresh for each conversion. With the conversion above, the
-noise is 0.086 to 0.116 % rms (REF) and 0.082 to 0.099 % rms (PTAT) a conversion over 20
-samples (trim bench at tt, schematic rings on VDD, extracted core, uncommitted tree of
-2026-12-25; design notes, Model and trim).
+The noise and inaccuracy rows of the table come from the run of d2a3308, with the
+conversion above. The run of b59e3ca converted the noise with the weak-inversion gm / I of
+the transmission gates over the whole period, an upper bound, drew it afresh for each
+conversion, and gave 0.19 to 0.25 % rms a ring (design notes, Model and trim).
 
 The model takes each ring's period as T = a / I + b. At the corner's supply, a and b come
 from two currents; at the other two supplies, b comes from one current and a is scaled in
@@ -175,7 +177,7 @@ it out.
 ## Curves
 
 CODE against temperature at 1.2 V, every corner and sample (model, trim bench of the
-whole CI run of b59e3ca):
+whole CI run of d2a3308):
 
 ![CODE against temperature](plots/code_vs_temperature.png)
 

@@ -359,7 +359,7 @@ capacitors of 0.3/0.3 µm and two buffer inverters sit on V_RING; a 1.5/4 µm lo
 local V_L takes the ring's draw while it is stopped; a cross-coupled level shifter, reset
 in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA and
 1.94 I0, at 1.08 and 1.32 V, after the ideal channel of the linearity bench, by hand on
-2026-12-25 (257 to 396 CPU s a corner):
+2026-12-25 (145 to 396 CPU s a corner):
 
 | Attempt | Corner | f at I0, 1.08 / 1.32 V | V_RING at I0, 1.94 I0 | Ratio change, 1.08 to 1.32 V |
 |---|---|---|---|---|
@@ -369,6 +369,14 @@ in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA 
 | the same | ff, 100 °C | 36.99 / 37.24 MHz | 0.400, 0.473 V | -0.15 % |
 | gates of 2/0.5 and 1/1 µm | tt, 27 °C | 26.02 / 26.15 MHz | 0.573, 0.631 V | -0.003 % |
 | the same | ss, 0 °C | stopped at 1.08 V ("timestep too small" at 3.67 µs, node vdd); 20.16 MHz at 1.32 V | 0.699, 0.753 V at 1.32 V | not measured |
+| minimum inverters and NAND PMOS twice as wide | tt, 27 °C | under 24.8 MHz at 1.08 V (fewer than 100 edges in 4 µs); stopped at 1.32 V | 0.585, 0.646 V | not measured |
+| the same | ss, 0 °C | under 19.8 MHz (fewer than 100 edges in 5 µs) | 0.714, 0.771 V | not measured |
+| gates of 2/0.5 and 1/1 µm and inverters twice as wide | tt, 27 °C | 24.93 / 25.05 MHz | 0.571, 0.629 V | -0.074 % |
+| the same | ss, 0 °C | under 19.8 MHz at 1.08 V; 19.91 MHz at 1.32 V, and stopped at 1.32 V and 1.94 I0 | 0.696, 0.748 V | not measured |
+| no node capacitors | tt, 27 °C | 39.81 / 39.88 MHz | 0.577, 0.636 V | +0.30 % |
+| the same | ss, 0 °C | 26.26 / 26.36 MHz | 0.708, 0.762 V | +0.21 % |
+| shunt diodes of 4/4 µm | tt, 27 °C | 30.92 / 31.01 MHz | 0.704, 0.788 V | +0.22 % |
+| the same | ss, 0 °C | under 19.8 MHz; stopped at 1.08 V and 1.94 I0 | 0.839, 0.924 V at 1.32 V | not measured |
 
 In the first attempt the shunt's PMOS and the ring's PMOS sat in an n-well on VDD, so
 their threshold rose with VDD by the body effect and V_RING rose by 26 mV over the
@@ -383,8 +391,17 @@ frequency ratio of I0 and 1.94 I0 is 2.07 at ss, more than the current ratio, be
 V_RING rises with the current. Gates of twice the width cost 4 % at tt (26.0 against
 27.2 MHz), where their capacitance outweighs their current, but gained 18 % at ss and
 0 °C (20.2 against 17.0 MHz at 1.32 V), so the gates' drive sets the ring's speed at ss;
-that run stopped at 1.08 V. None of this ring is in the macro; its speed at ss, its
-ratio change at ff and the stop at ss are open.
+that run stopped at 1.08 V. Wider inverters slowed the ring at both corners. Without
+the node capacitors the ring runs 1.5 times faster at both corners, so the spread from tt
+to ss stays, and its ratio change grows to +0.2 to +0.3 %: the node capacitance
+dilutes what reaches the stages from VDD (the level shifter's gates hang on the first
+buffer). Taller shunt diodes raise V_RING by about 0.12 V, which leaves the feed and its
+cascode too little headroom at ss and 1.08 V (0.24 V), and the ratio change grows at tt.
+Four of the 14 ring-alone runs stopped with "timestep too small" (see Stop at the
+skewed corners), so the stop is the first thing to mend before the ring goes into the
+macro. None
+of this ring is in the macro; its speed at ss, its ratio change at ff and the stops are
+open.
 
 ## Gate current stops the simulator
 
@@ -563,6 +580,18 @@ change, the lock runs took 2090 to 2274 CPU s, and 19.0 to 21.1 minutes from sta
 more CPU time than in the run of b59e3ca on the same machine (the top runs 25.8 to 35.6
 CPU minutes on the same deck), and its figures were the same as in that run.
 
+**The whole CI run of d2a3308 took 111 minutes.** It ended SIGNOFF PASS for current_core
+and SIGNOFF OPEN for dahrin, with 855 CPU minutes. The top runs took 34.5 to 48.5 CPU
+minutes on an unchanged deck (19.0 to 25.6 in the run of b59e3ca), the model runs 40.7
+to 49.2 (24.1 to 31.0) and the power run 42.7 (22.1): these run together at the start,
+eight processes on 8 cores. The lock runs (32.9 to 35.5 CPU minutes) and the
+ring_linearity runs (2.5 to 3.8), which run later beside fewer processes, took what they
+took before, so the same decks cost up to twice their CPU time when eight of them share
+the machine, or the machine ran slower while they did; this run does not tell the two
+apart. The wakeup runs took 7.7 to 10.9 CPU minutes, against 3.5 to 7.6, because their
+record now runs on to REF count 288 for the settle error. The trim samples took 1.38 to
+2.29 CPU minutes with the operating point that they now read before the noise runs.
+
 ## Supply shift at slow
 
 **The code moved by 6.0 °C from 1.08 to 1.32 V at slow and 27 °C**, against 0.88 °C
@@ -736,8 +765,9 @@ diodes of each ring from an operating point before the noise runs and writes the
 two nodes are added as independent, and the sum is multiplied by the share of the period
 that scales with 1 / I, a / I / (a / I + b) of the model at the bench's temperature and
 the corner supply, since b does not follow the current. The gates' own channel noise is
-still left out. In the trim bench at tt (schematic rings on VDD, extracted core,
-uncommitted tree of 2026-12-25, 20 samples, 17.7 CPU minutes):
+still left out. In the trim bench at tt (schematic rings on VDD, extracted core, run by
+hand before the commit of d2a3308, 20 samples, 17.7 CPU minutes; the whole CI run of
+d2a3308 gave the same figures at tt):
 
 | Trim bench at tt, 20 samples | Value |
 |---|---|
@@ -758,6 +788,10 @@ from rings still on VDD, sets the worst figures, and the noise term moves a samp
 worst figure by -0.6 to +3.1 °C. The sigma over mean is taken with the sample standard
 deviation. The two new figures are read from the model without noise, `ratio_50c` at the
 corner supply and `f_ref_min_mhz` over the readings' temperatures and the three supplies.
+In the whole CI run of d2a3308 the noise ran 852 to 1132 ppm (REF) and 881 to 1051 ppm
+(PTAT) at slow, and 902 to 1075 and 740 to 847 ppm at fast; the spread of `ratio_50c`
+was 0.153 at slow and 0.144 at fast, and `f_ref_min_mhz` fell under 22 MHz in 10 and 13
+of the 20 samples there, down to 16.1 MHz (fast sample 20).
 
 **An insertion's conversions share one noise draw.** The model drew the noise afresh for
 each conversion, so the mean of an insertion's 8 conversions took a √8 credit that flicker
