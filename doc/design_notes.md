@@ -359,7 +359,7 @@ capacitors of 0.3/0.3 µm and two buffer inverters sit on V_RING; a 1.5/4 µm lo
 local V_L takes the ring's draw while it is stopped; a cross-coupled level shifter, reset
 in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA and
 1.94 I0, at 1.08 and 1.32 V, after the ideal channel of the linearity bench, by hand on
-2026-12-25 (145 to 396 CPU s a corner):
+2026-12-25 (145 to 396 CPU s a corner, one ngspice thread each):
 
 | Attempt | Corner | f at I0, 1.08 / 1.32 V | V_RING at I0, 1.94 I0 | Ratio change, 1.08 to 1.32 V |
 |---|---|---|---|---|
@@ -377,6 +377,11 @@ in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA 
 | the same | ss, 0 °C | 26.26 / 26.36 MHz | 0.708, 0.762 V | +0.21 % |
 | shunt diodes of 4/4 µm | tt, 27 °C | 30.92 / 31.01 MHz | 0.704, 0.788 V | +0.22 % |
 | the same | ss, 0 °C | under 19.8 MHz; stopped at 1.08 V and 1.94 I0 | 0.839, 0.924 V at 1.32 V | not measured |
+| level shifter's input NMOS cascoded by NMOS with their gate on V_RING | tt, 27 °C | 27.35 / 27.48 MHz | 0.587, 0.649 V | +0.19 % |
+| the same | ss, 0 °C | stopped in three of four runs; 35.18 MHz at 1.08 V and 1.94 I0 | 0.773 V at 1.94 I0 | not measured |
+| the same | ff, 100 °C | fewer than 100 output edges in 4 µs on I0; 64.04 / 64.64 MHz at 1.94 I0 | 0.403, 0.475 V | not measured |
+| the same without node capacitors | tt, 27 °C | 40.26 MHz at 1.08 V; stopped at 1.32 V on I0 | 0.580, 0.639 V | not measured (+0.55 % at 1.94 I0 alone) |
+| the same | ss, 0 °C | stopped at I0 at both supplies; 53.88 / 54.17 MHz at 1.94 I0 | 0.764 V at 1.94 I0 | not measured |
 
 In the first attempt the shunt's PMOS and the ring's PMOS sat in an n-well on VDD, so
 their threshold rose with VDD by the body effect and V_RING rose by 26 mV over the
@@ -397,9 +402,16 @@ to ss stays, and its ratio change grows to +0.2 to +0.3 %: the node capacitance
 dilutes what reaches the stages from VDD (the level shifter's gates hang on the first
 buffer). Taller shunt diodes raise V_RING by about 0.12 V, which leaves the feed and its
 cascode too little headroom at ss and 1.08 V (0.24 V), and the ratio change grows at tt.
-Four of the 14 ring-alone runs stopped with "timestep too small" (see Stop at the
-skewed corners), so the stop is the first thing to mend before the ring goes into the
-macro. None
+Shielding the level shifter's inputs from the VDD swing with NMOS cascodes whose gate is
+V_RING made the ratio change worse (+0.19 % at tt), so the VDD-dependent kick does not
+come mainly through the shifter's input gates; with V_RING at 0.40 V at ff and 100 °C
+the cascoded shifter dropped output edges. Seven of the 20 ring-alone runs stopped at
+least once with "timestep too small" (see Stop at the skewed corners), five of them at
+ss and 0 °C, so the stop is the first thing to mend before the ring goes into the
+macro. The ring of the second row (n-well on V_RING, gates of 1/0.5 and 0.5/1 µm, node
+capacitors of 0.3/0.3 µm) stays the best of these runs. Its netlist, with the reason for
+each size, is `spice/ring_supplied.spice`; it is not drawn in xschem yet, and no bench
+of the project runs it. None
 of this ring is in the macro; its speed at ss, its ratio change at ff and the stops are
 open.
 
