@@ -2,9 +2,9 @@
 *
 * Development netlist of the ring that is to replace ring_oscillator; not yet in the
 * macro. Runs of it alone and their figures are in the design notes (Ring supply, "A
-* ring with its own local bias on V_RING runs too slowly at ss"). Open: 17 MHz at ss and
-* 0 C on I0 against 22 MHz, a ratio change of -0.15 % at ff and 100 C, and runs that
-* stop with "timestep too small".
+* ring with its own local bias on V_RING runs too slowly at ss"). Open: a ratio change
+* of +0.14 % at tt and 0 C and -0.055 % at ss and 100 C, and 22.1 MHz on I0 at ss and
+* 100 C. Not yet run: the mismatch set, the noise split, the wake, the whole circuit.
 *
 * Ports as ring_oscillator, with FEED_EN, which powers the feed and the local bias
 * (ANALOG_EN for both rings), apart from ENABLE, which runs the ring (ANALOG_EN for the
@@ -89,35 +89,28 @@ XM_LOAD LOAD_D VL_RING VSS VSS sg13_lv_nmos w=1.5u l=4u ad=0.5p as=0.5p pd=3.7u 
 XM_LOAD_SW V_RING ENABLE_B_RING LOAD_D VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ring: NAND and two inverters, minimum size, each stage through a transmission gate
-* Gates of 1/0.5 um (PMOS, twice the W/L of its diode) and 0.5/1 um (NMOS, 1.25 times)
-* set each edge by the channel current; twice as wide ran 4 % slower at tt.
+* Gates of 2/0.5 um (PMOS, four times the W/L of its diode) and 1/1 um (NMOS, 2.5
+* times) set each edge by the channel current. Their own capacitance loads the stage
+* nodes in place of node capacitors: half as wide ran 1.6 times slower at ss and 0 C
+* than at tt, twice as wide under 25 MHz at tt.
 XM_NAND_PA STAGE_0 NODE_0 V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_NAND_PB STAGE_0 ENABLE_RING V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_NAND_NA STAGE_0 NODE_0 NAND_MID VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_NAND_NB NAND_MID ENABLE_RING VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM_GATE_0P NODE_1 VH_RING STAGE_0 V_RING sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM_GATE_0N NODE_1 VL_RING STAGE_0 VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM_GATE_0P NODE_1 VH_RING STAGE_0 V_RING sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM_GATE_0N NODE_1 VL_RING STAGE_0 VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM_INV_1P STAGE_1 NODE_1 V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_INV_1N STAGE_1 NODE_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM_GATE_1P NODE_2 VH_RING STAGE_1 V_RING sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM_GATE_1N NODE_2 VL_RING STAGE_1 VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM_GATE_1P NODE_2 VH_RING STAGE_1 V_RING sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM_GATE_1N NODE_2 VL_RING STAGE_1 VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM_INV_2P STAGE_2 NODE_2 V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_INV_2N STAGE_2 NODE_2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XM_GATE_2P NODE_0 VH_RING STAGE_2 V_RING sg13_lv_pmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM_GATE_2N NODE_0 VL_RING STAGE_2 VSS sg13_lv_nmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM_GATE_2P NODE_0 VH_RING STAGE_2 V_RING sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM_GATE_2N NODE_0 VL_RING STAGE_2 VSS sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * stop devices hold the nodes while the ring is stopped
 XM_STOP_0 NODE_0 ENABLE_RING V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_STOP_1 NODE_1 ENABLE_RING V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_STOP_2 NODE_2 ENABLE_B_RING VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* node capacitors 0.3/0.3 um: without them the ring ran 1.5 times faster and its ratio
-* change grew to +0.2 to +0.3 %
-XM_NODE_0N VSS NODE_0 VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XM_NODE_0P V_RING NODE_0 V_RING V_RING sg13_lv_pmos w=0.3u l=0.3u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XM_NODE_1N VSS NODE_1 VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XM_NODE_1P V_RING NODE_1 V_RING V_RING sg13_lv_pmos w=0.3u l=0.3u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XM_NODE_2N VSS NODE_2 VSS VSS sg13_lv_nmos w=0.3u l=0.3u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-XM_NODE_2P V_RING NODE_2 V_RING V_RING sg13_lv_pmos w=0.3u l=0.3u ad=0.1p as=0.1p pd=1.3u ps=1.3u
-
 * first buffer on V_RING, minimum size, two inverters for both phases
 XM_BUF_1P BUF_A STAGE_1 V_RING V_RING sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XM_BUF_1N BUF_A STAGE_1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u

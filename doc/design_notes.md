@@ -359,7 +359,7 @@ capacitors of 0.3/0.3 µm and two buffer inverters sit on V_RING; a 1.5/4 µm lo
 local V_L takes the ring's draw while it is stopped; a cross-coupled level shifter, reset
 in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA and
 1.94 I0, at 1.08 and 1.32 V, after the ideal channel of the linearity bench, by hand on
-2026-12-25 (145 to 396 CPU s a corner, one ngspice thread each):
+2026-12-25 (145 to 453 CPU s a corner, one ngspice thread each):
 
 | Attempt | Corner | f at I0, 1.08 / 1.32 V | V_RING at I0, 1.94 I0 | Ratio change, 1.08 to 1.32 V |
 |---|---|---|---|---|
@@ -382,6 +382,14 @@ in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA 
 | the same | ff, 100 °C | fewer than 100 output edges in 4 µs on I0; 64.04 / 64.64 MHz at 1.94 I0 | 0.403, 0.475 V | not measured |
 | the same without node capacitors | tt, 27 °C | 40.26 MHz at 1.08 V; stopped at 1.32 V on I0 | 0.580, 0.639 V | not measured (+0.55 % at 1.94 I0 alone) |
 | the same | ss, 0 °C | stopped at I0 at both supplies; 53.88 / 54.17 MHz at 1.94 I0 | 0.764 V at 1.94 I0 | not measured |
+| gates of 2/0.5 and 1/1 µm, no node capacitors | tt, 27 °C | 32.21 / 32.32 MHz | 0.568, 0.625 V | +0.034 % |
+| the same | tt, 0 °C | 32.86 / 32.96 MHz | 0.598, 0.651 V | +0.142 % (+0.156 % from 6 µs) |
+| the same | tt, 100 °C | 27.64 / 27.83 MHz | 0.482, 0.552 V | -0.050 % (-0.047 % from 6 µs) |
+| the same | ss, 0 °C | 25.75 / 25.85 MHz | 0.693, 0.745 V | +0.035 % |
+| the same | ss, 100 °C | 22.12 / 22.27 MHz | 0.573, 0.642 V | -0.055 % |
+| the same | ff, 0 °C | 41.30 / 41.48 MHz | 0.502, 0.556 V | -0.004 % |
+| the same | ff, 100 °C | 35.13 / 35.40 MHz | 0.393, 0.462 V | -0.021 % |
+| gates of 4/0.5 and 2/1 µm, no node capacitors | tt, 27 °C | under 24.8 MHz on I0; 37.18 / 37.39 MHz at 1.94 I0 | 0.560, 0.616 V | not measured |
 
 In the first attempt the shunt's PMOS and the ring's PMOS sat in an n-well on VDD, so
 their threshold rose with VDD by the body effect and V_RING rose by 26 mV over the
@@ -408,12 +416,20 @@ come mainly through the shifter's input gates; with V_RING at 0.40 V at ff and 1
 the cascoded shifter dropped output edges. Seven of the 20 ring-alone runs stopped at
 least once with "timestep too small" (see Stop at the skewed corners), five of them at
 ss and 0 °C, so the stop is the first thing to mend before the ring goes into the
-macro. The ring of the second row (n-well on V_RING, gates of 1/0.5 and 0.5/1 µm, node
-capacitors of 0.3/0.3 µm) stays the best of these runs. Its netlist, with the reason for
-each size, is `spice/ring_supplied.spice`; it is not drawn in xschem yet, and no bench
-of the project runs it. None
-of this ring is in the macro; its speed at ss, its ratio change at ff and the stops are
-open.
+macro.
+
+Gates of 2/0.5 and 1/1 µm with no node capacitors, the gates' own capacitance loading
+the stage nodes, made the ring both faster and flatter over the corners: 22.1 to 41.3 MHz
+on I0 over the six corners of the linearity rows, against 17.0 MHz at ss and 0 °C before,
+and none of its seven runs stopped. Its ratio change meets the 0.05 % at four of the six
+points and misses at tt and 0 °C (+0.142 %, and +0.156 % over a record that starts at
+6 µs, so not a wake tail) and at ss and 100 °C (-0.055 %); tt and 100 °C sits at the
+limit. The slowest point is now ss and 100 °C, where V_RING falls to 0.57 V, with no
+margin to the 22 MHz of the frequency plan on I0 before the mismatch set. Why tt and 0 °C
+stands apart from ss and 0 °C (+0.035 %) is not found yet. Twice as wide again ran under
+25 MHz at tt. This ring is the best of these runs; its netlist, with the reason for each
+size, is `spice/ring_supplied.spice`. None of these rings is in the macro: it is not
+drawn in xschem yet, and no bench of the project runs it.
 
 ## Gate current stops the simulator
 
