@@ -426,7 +426,12 @@ points and misses at tt and 0 °C (+0.142 %, and +0.156 % over a record that sta
 6 µs, so not a wake tail) and at ss and 100 °C (-0.055 %); tt and 100 °C sits at the
 limit. The slowest point is now ss and 100 °C, where V_RING falls to 0.57 V, with no
 margin to the 22 MHz of the frequency plan on I0 before the mismatch set. Why tt and 0 °C
-stands apart from ss and 0 °C (+0.035 %) is not found yet. Twice as wide again ran under
+stands apart from ss and 0 °C (+0.035 %) is not found yet: with the ring stopped and its
+feed on (operating points at I0 and 1.94 I0, tt 0 and 27 °C, ss 0 and 100 °C), V_RING
+moves by 1.1 to 2.0 mV and the shunt's current by 1.5 to 1.7 % from 1.08 to 1.32 V at
+every one of these corners alike, so the difference comes from the running ring. The
+feed's own drain-source voltage is only 0.14 to 0.18 V at 1.08 V, which leaves it near
+the edge of saturation. Twice as wide again ran under
 25 MHz at tt. This ring is the best of these runs; its netlist, with the reason for each
 size, is `spice/ring_supplied.spice`. None of these rings is in the macro: it is not
 drawn in xschem yet, and no bench of the project runs it.
