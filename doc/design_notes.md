@@ -428,7 +428,7 @@ limit. The slowest point is now ss and 100 °C, where V_RING falls to 0.57 V, wi
 margin to the 22 MHz of the frequency plan on I0 before the mismatch set. Why tt and 0 °C
 stands apart from ss and 0 °C (+0.035 %) is not found yet: with the ring stopped and its
 feed on (operating points at I0 and 1.94 I0, tt 0 and 27 °C, ss 0 and 100 °C), V_RING
-moves by 1.1 to 2.0 mV and the shunt's current by 1.5 to 1.7 % from 1.08 to 1.32 V at
+moves by 1.2 to 2.0 mV and the shunt's current by 1.4 to 1.8 % from 1.08 to 1.32 V at
 every one of these corners alike, so the difference comes from the running ring. The
 feed's own drain-source voltage is only 0.14 to 0.18 V at 1.08 V, which leaves it near
 the edge of saturation. Twice as wide again ran under
