@@ -359,7 +359,7 @@ capacitors of 0.3/0.3 µm and two buffer inverters sit on V_RING; a 1.5/4 µm lo
 local V_L takes the ring's draw while it is stopped; a cross-coupled level shifter, reset
 in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA and
 1.94 I0, at 1.08 and 1.32 V, after the ideal channel of the linearity bench, by hand on
-2026-12-25 (145 to 453 CPU s a corner, one ngspice thread each):
+2026-12-25 (145 to 453 CPU s a corner, one ngspice thread each, 38 runs in all):
 
 | Attempt | Corner | f at I0, 1.08 / 1.32 V | V_RING at I0, 1.94 I0 | Ratio change, 1.08 to 1.32 V |
 |---|---|---|---|---|
@@ -390,6 +390,11 @@ in power-down, brings the clock to VDD. Runs of the ring alone at I0 = 0.51 µA 
 | the same | ff, 0 °C | 41.30 / 41.48 MHz | 0.502, 0.556 V | -0.004 % |
 | the same | ff, 100 °C | 35.13 / 35.40 MHz | 0.393, 0.462 V | -0.021 % |
 | gates of 4/0.5 and 2/1 µm, no node capacitors | tt, 27 °C | under 24.8 MHz on I0; 37.18 / 37.39 MHz at 1.94 I0 | 0.560, 0.616 V | not measured |
+| gates of 2/0.5 and 1/1 µm, no node capacitors, cascode bias diode 0.5/32 µm | tt, 27 °C | 33.00 / 33.04 MHz | 0.571, 0.630 V | +0.025 % |
+| the same | tt, 0 °C | 33.58 / 33.64 MHz | 0.602, 0.656 V | +0.141 % |
+| the same | ss, 0 °C | 26.24 / 26.34 MHz | 0.696, 0.749 V | +0.372 % |
+| the same | ss, 100 °C | 22.75 / 22.83 MHz | 0.576, 0.647 V | +0.118 % |
+| the same | ff, 100 °C | 36.54 / 36.58 MHz | 0.398, 0.468 V | +0.053 % |
 
 In the first attempt the shunt's PMOS and the ring's PMOS sat in an n-well on VDD, so
 their threshold rose with VDD by the body effect and V_RING rose by 26 mV over the
@@ -431,7 +436,10 @@ feed on (operating points at I0 and 1.94 I0, tt 0 and 27 °C, ss 0 and 100 °C),
 moves by 1.2 to 2.0 mV and the shunt's current by 1.4 to 1.8 % from 1.08 to 1.32 V at
 every one of these corners alike, so the difference comes from the running ring. The
 feed's own drain-source voltage is only 0.14 to 0.18 V at 1.08 V, which leaves it near
-the edge of saturation. Twice as wide again ran under
+the edge of saturation. A cascode bias diode twice as long (0.5/32 µm) gave the feed
+0.22 V at tt and 0 °C and cut the stopped ring's V_RING change to 1.0 mV, but left the
+miss at tt and 0 °C where it was (+0.141 %) and took the feed's cascode to 0.12 V at ss,
+0 °C and 1.08 V, where the ratio change grew to +0.372 %; the 0.5/16 µm diode stays. Twice as wide again ran under
 25 MHz at tt. This ring is the best of these runs; its netlist, with the reason for each
 size, is `spice/ring_supplied.spice`. None of these rings is in the macro: it is not
 drawn in xschem yet, and no bench of the project runs it.
