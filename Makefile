@@ -88,7 +88,8 @@ sweep: build/xschem/sense_element.spice build/xschem/rppd_array.spice
 	python3 benches/element_sweep.py
 
 # run the shortest bench of each block at the crossing corners, outside CI
-# A failed run is reported and the next one starts.
+# A failed run is reported and the next one starts. The whole conversion runs
+# at ff_wcs alone, where its row stands.
 CROSSING_CORNERS := ss_low_cold ss_low_hot ff_low_hot ff_high_cold ss_bcs ff_wcs
 CROSSING_BENCHES := loop startup ring_linearity
 
@@ -102,6 +103,10 @@ crossings: build
 	    grep -E "^$$bench " build/crossings/$$bench.$$corner.log || tail -n 3 build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
+	@echo "crossings: top at ff_wcs"; \
+	  signoff sim crossings/crossings.toml top --corner ff_wcs --out build/crossings/top.ff_wcs \
+	    > build/crossings/top.ff_wcs.log 2>&1 || echo "crossings: top at ff_wcs failed"; \
+	  grep -E "^(top|row) " build/crossings/top.ff_wcs.log || tail -n 3 build/crossings/top.ff_wcs.log
 
 # step the lock bench through every simple ratio that each corner crosses, outside CI
 # Each corner writes its own table. A failed corner is reported and the next one starts.

@@ -10,8 +10,8 @@ vlogic supply_logic 0 {vdd}
 rlogic supply_logic vddd 10
 
 * EN: aborted in its settle at 2 us, restarted at 4 us, aborted in its window at 12.25 us
-* At fast and 100 C the window opens 7.25 us after the restart, so both rings run
-* for about 1 us before EN falls. A run whose window opens later gives no figure.
+* At fast and 100 C the window opens 6.45 us after the restart, so both rings run
+* for about 1.8 us before EN falls. A run whose window opens later gives no figure.
 ven en_source 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 4u 0 4.001u {vdd}
 + 12.25u {vdd} 12.251u 0)
 ren en_source en 1k
@@ -25,8 +25,8 @@ xlogic vddd 0 en clk_ref clk_ptat analog_en window done
 set num_threads=1
 save v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog)
 
-* loosen reltol to 1e-3, as in the top bench
-option reltol=1e-3
+* loosen reltol to 5e-4, as in the top bench
+option reltol=5e-4
 tran 2n 20u
 
 * find the EN edges

@@ -29,6 +29,11 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 
+* tighten reltol to 5e-5
+* At 1e-4 the kit's models stopped the first run at slow and 0 C with "timestep
+* too small".
+option reltol=5e-5
+
 * run three channel currents at each supply end
 * Each record holds at least 120 periods after the first microsecond of the ring,
 * because the simulated period wanders by about 200 ppm from one cycle to the next.

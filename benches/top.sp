@@ -24,10 +24,10 @@ save v(en) v(done) v(window) v(clk_ref) v(clk_ptat) i(vanalog) i(vlogic)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
 
-* loosen reltol to 1e-3 for the whole-circuit run
-* It takes about 40 % less CPU, and moves both rings by about 0.1 % alike, which the
-* code error against this run's own frequencies does not see.
-option reltol=1e-3
+* loosen reltol to 5e-4 for the whole-circuit run
+* It takes about 40 % less CPU than 1e-4. At 1e-3 the kit's models stopped some
+* runs with "timestep too small".
+option reltol=5e-4
 
 * run to DONE, then drop EN 2 us later and hold 3 us more
 * The rings stop at DONE, so the held part costs little. EN's fall is set

@@ -495,3 +495,22 @@ Review of the model work and of the plan for the rings' supply, noise and matchi
      - A tolerance study of the whole circuit, after the ring supply. It is not done, and
        nothing in CI covers the case. The ``model_agreement`` row runs in CI and is met
        with no margin at tt and fast.
+
+Crossing runs
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - At ff with wcs passives and 1.32 V, EN to DONE took 67.8 us.
+     - blocks conversion time
+     - Ring node capacitors of 0.62 um: 57.8 us.
+     - ``conversion_time`` row at ff_wcs, 0 and 100 °C, in the crossing configuration,
+       outside CI.

@@ -40,12 +40,12 @@ C {pmos4.sym} 3050 -90 0 0 {name=M_BUF_1P model=sg13_lv_pmos spiceprefix=X w=0.1
 C {nmos4.sym} 3050 90 0 0 {name=M_BUF_1N model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
 C {pmos4.sym} 3250 -90 0 0 {name=M_BUF_2P model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u m=1 extra="ad=0.102p as=0.102p pd=1.28u ps=1.28u"}
 C {nmos4.sym} 3250 90 0 0 {name=M_BUF_2N model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u m=1 extra="ad=0.051p as=0.051p pd=0.98u ps=0.98u"}
-C {nmos4.sym} 1000 60 1 0 {name=M_NODE_0N model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
-C {pmos4.sym} 1000 -60 3 0 {name=M_NODE_0P model=sg13_lv_pmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
-C {nmos4.sym} 1820 60 1 0 {name=M_NODE_1N model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
-C {pmos4.sym} 1820 -60 3 0 {name=M_NODE_1P model=sg13_lv_pmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
-C {nmos4.sym} 2370 60 1 0 {name=M_NODE_2N model=sg13_lv_nmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
-C {pmos4.sym} 2370 -60 3 0 {name=M_NODE_2P model=sg13_lv_pmos spiceprefix=X w=0.7u l=0.7u m=1 extra="ad=0.238p as=0.238p pd=2.08u ps=2.08u"}
+C {nmos4.sym} 1000 60 1 0 {name=M_NODE_0N model=sg13_lv_nmos spiceprefix=X w=0.62u l=0.62u m=1 extra="ad=0.2108p as=0.2108p pd=1.92u ps=1.92u"}
+C {pmos4.sym} 1000 -60 3 0 {name=M_NODE_0P model=sg13_lv_pmos spiceprefix=X w=0.62u l=0.62u m=1 extra="ad=0.2108p as=0.2108p pd=1.92u ps=1.92u"}
+C {nmos4.sym} 1820 60 1 0 {name=M_NODE_1N model=sg13_lv_nmos spiceprefix=X w=0.62u l=0.62u m=1 extra="ad=0.2108p as=0.2108p pd=1.92u ps=1.92u"}
+C {pmos4.sym} 1820 -60 3 0 {name=M_NODE_1P model=sg13_lv_pmos spiceprefix=X w=0.62u l=0.62u m=1 extra="ad=0.2108p as=0.2108p pd=1.92u ps=1.92u"}
+C {nmos4.sym} 2370 60 1 0 {name=M_NODE_2N model=sg13_lv_nmos spiceprefix=X w=0.62u l=0.62u m=1 extra="ad=0.2108p as=0.2108p pd=1.92u ps=1.92u"}
+C {pmos4.sym} 2370 -60 3 0 {name=M_NODE_2P model=sg13_lv_pmos spiceprefix=X w=0.62u l=0.62u m=1 extra="ad=0.2108p as=0.2108p pd=1.92u ps=1.92u"}
 C {lab_pin.sym} -360 0 2 0 {name=l1 sig_type=std_logic lab=ENABLE}
 C {lab_pin.sym} -360 180 2 0 {name=l2 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 600 0 0 0 {name=l3 sig_type=std_logic lab=ENABLE}
@@ -345,10 +345,14 @@ buf_1 input,
 about 2 fF} 3300 120 0 0 0.2 0.2 {}
 T {MOS cap to VDD: sets the
 node charge, so f
-follows I / (3 C V_DD)} 940 -390 0 0 0.2 0.2 {}
+follows I / (3 C V_DD);
+0.62 um keeps f_REF near
+21 MHz at ff, wcs, 1.32 V} 940 -390 0 0 0.2 0.2 {}
 T {MOS cap to VSS: sets the
 node charge, so f
-follows I / (3 C V_DD)} 940 330 0 0 0.2 0.2 {}
+follows I / (3 C V_DD);
+0.62 um keeps f_REF near
+21 MHz at ff, wcs, 1.32 V} 940 330 0 0 0.2 0.2 {}
 T {MOS cap to VDD: sets the
 node charge, so f
 follows I / (3 C V_DD)} 1760 -390 0 0 0.2 0.2 {}

@@ -159,10 +159,11 @@ Build everything from source, run the tests, and sign off:
 alone (DRC, LVS, extraction, its start-up row and a planted layout fault), and
 `signoff/dahrin.toml`, the whole macro. It ends with the pending list, `signoff/pending`, which names every row that is
 not met and every part that is not built yet, with its reason. Three targets are not part
-of CI: `make sweep` runs the element length sweep, `make crossings` runs the shortest
-bench of each block at the crossing corners of `crossings/crossings.toml` (results in
-`doc/crossings.md`), and `make lock-crossings` steps the lock bench through every simple
-ratio that each corner crosses.
+of CI. `make sweep` runs the element length sweep. `make crossings` runs the shortest
+bench of each block at the crossing corners of `crossings/crossings.toml`, and a whole
+conversion at fast transistors with wcs passives (results in `doc/crossings.md`).
+`make lock-crossings` steps the lock bench through every simple ratio that each corner
+crosses.
 
 ## Ports
 

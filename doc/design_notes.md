@@ -507,6 +507,50 @@ to an estimated 57 to 58 µs and add about 0.5 µA of logic current at tt, so ne
 in the macro. The next step is a larger V_L diode in the converter mirror with its
 copies, together with the ring supply above, which removes most of the nonlinearity.
 
+**EN to DONE took 67.8 µs at fast transistors with wcs passives.** The top bench of the
+crossing configuration, at ff with resistors, capacitors and HBTs at wcs and 1.32 V, read
+67.83 µs at 0 °C and 67.26 µs at 100 °C, with f_REF at 17.59 and 17.68 MHz (extracted
+core, schematic rings, circuit of d79f311), against the specification's 60 µs. f_REF
+follows I_REF, which is V_E over the rppd array. The wcs rppd sheet lies about 22 % above
+the bcs one, and the CI corners pair ff transistors only with bcs passives, where I_REF
+is largest. The rings on VDD also run slowest at ff and 1.32 V, so the 3.1 µs left at the
+fast corner could not cover the resistors' own spread. The MOS node capacitors of the ring
+went from 0.7/0.7 to 0.62/0.62 µm, which runs a ring about 18 % faster on the same current
+without touching the drawn core. One ring alone on its converter_mirror, at ff, 100 °C,
+1.32 V and 0.43 µA, ran at 16.54 MHz with 0.7 µm, 17.94 with 0.66, 18.69 with 0.64, 19.50
+with 0.62 and 20.33 with 0.6 µm. At 0.64 µm a conversion would have taken about 59.9 µs,
+and 0.6 µm would have put the supply current at tt near 20 µA, since the logic's current
+follows the clocks. Both rings move alike, so CODE at ff_wcs stayed at 1118 and 1361. The
+supply bench at 27 °C then read 11.45 °C (tt), 1.47 °C (slow) and 12.88 °C (fast), against
+11.4, 1.89 and 12.1 °C, all within a tenth of the earlier figures or below them.
+
+**The faster rings stopped two whole-circuit runs at reltol 1e-3.** Of eleven top, power
+and model decks at the CI corners and ff_wcs, the one at tt and 27 °C stopped with
+"timestep too small" (cause unrecorded) 22.7 µs after EN, in the middle of an edge of the
+REF ring's NAND, and the top run at slow and 0 °C 49 ns after WINDOW rose. The tt stop
+came back at the same time when its deck ran again, with every ring node saved, with itl4
+at 40 and with CODE's bridges at 1.01 ns edges, and the slow one when its deck ran again
+and with trtol at 1. Both ended with vntol at 1e-7, with a 1 ns step limit and at reltol
+5e-4, and the tt run passed its stop with DONE and CODE left digital, so one deck cannot
+tell a lever from a reshuffle of the steps. A
+bed of the extracted core and both rings, enabled together by EN with no logic and run for
+9 µs, stopped in all twelve runs at 1e-3 (tt, slow and fast at 0 and 100 °C, node
+capacitors of 0.62 and 0.7 µm), with vntol at 1e-7 in four of six and with a 1 ns step
+limit in five of six, at reltol 5e-4 in one of six, and at 2e-4 in none. A whole top run
+costs about 1.15 times its CPU time at 1e-3 at reltol 5e-4, and about 1.55 times at 2e-4.
+The whole-circuit decks (top, and through it power and model, and powerdown) now run at
+5e-4. A run that stops cannot be run again within the deck, because signoff voids every
+run whose log holds an ngspice error, so CI still fails on such a stop. At 5e-4 the model
+bench read 1 LSB at tt and 0 LSB at fast (`signoff sim`, by hand), where it read 2 LSB on
+the earlier rings at 1e-3.
+
+**The ring linearity run at slow and 0 °C stopped at reltol 1e-4.** With the 0.62 µm node
+capacitors, the first of its six runs (1.08 V, I0) stopped with "timestep too small" at
+6.36 µs of 6.6 µs, naming vdd, both in CI's configuration and at the crossing corner
+ss_low_cold, which is the same run. The same deck ended with node capacitors of 0.61,
+0.615, 0.625 and 0.63 µm, and at reltol 5e-5 in 246 CPU s against about 205 s. The bench
+now runs at 5e-5.
+
 ## Supply impedance and rshunt
 
 Every bench now feeds VDD through 10 ohm, and the macro carries four 40 µm MIM squares
