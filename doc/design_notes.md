@@ -564,6 +564,12 @@ which is the run's own scatter, and ratio changes within 0.012 %.
 rshunt at 1e12 and 1e11, and settled in 3.70 ms without a shunt. The ramp now runs with
 rshunt at 1e13, set in the deck, and settles in 3.66 ms.
 
+**The start-up ramp at ss with bcs passives stopped on the extracted core.** Once the
+crossing configuration took the extracted core, its startup run at ss_bcs (1.08 V, 0 °C)
+stopped with "timestep too small" 3.08 µs into the ramp, naming vdd, while the five
+other crossings and the CI corners ended. The schematic core had ended there. The case
+stands failing in the crossing record and is not mended.
+
 **The ring's local bias capacitors moved from MOS to MIM.** The 16/16 µm MOS capacitors
 put 256 µm² of thin-oxide gate on each high-impedance bias node, where the gate-current
 stop lives, and the slope run at slow stopped at 2 µs with them. With 36 µm MIM squares
