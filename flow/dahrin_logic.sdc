@@ -1,8 +1,9 @@
 # Dahrin logic constraints
 
 # Clocks
-# The REF ring runs at most about 30 MHz and the PTAT ring at most 1.94 times
-# that, so CLK_REF gets 25 ns and CLK_PTAT 12.5 ns, each with margin.
+# Over the trim bench's mismatch samples the REF ring runs at most about 35 MHz
+# and the PTAT ring at most about 47 MHz, so CLK_REF gets 25 ns and CLK_PTAT
+# 12.5 ns, each with margin.
 create_clock -name CLK_REF -period 25 [get_ports CLK_REF]
 create_clock -name CLK_PTAT -period 12.5 [get_ports CLK_PTAT]
 

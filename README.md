@@ -18,7 +18,7 @@ I_PTAT. Each current biases a ring oscillator, and the logic counts PTAT periods
 
 V_E cancels from the ratio. The plan puts f_REF near 26 MHz at typical and f_PTAT / f_REF
 near 1.37 at 50 °C, so that the rings stay clear of 1:1 and 2:1 lock; the extracted core
-with schematic rings runs at 24.5 MHz and 1.23 at tt and 27 °C. A two-point trim at 25 and
+with schematic rings runs at 28.5 MHz and 1.23 at tt and 27 °C. A two-point trim at 25 and
 85 °C maps CODE to temperature with the Python package `dahrin_trim`. A real-number
 SystemVerilog model (`model/`) takes its parameters from block simulations and carries
 the logic's RTL. The user guide, with the trim procedure, the tester file and every
@@ -36,7 +36,7 @@ figure, is the datasheet (`doc/datasheet.md`).
 ```
 
 The current core is drawn in Magic by one script, `layout/current_core.tcl`, from the kit's
-devices (136.4 by 164.9 µm). In the whole CI run of 2648543, signoff's figures for it are
+devices (136.4 by 164.9 µm). In the whole CI run of 7b6e9e3, signoff's figures for it are
 22,504 µm² of area and 834.9 fF of extracted wiring. The two elements share interleaved
 rows with one centroid, the op-amps' input pairs and loads and the converter mirrors are
 drawn in common centroid with dummies, and both arrays are parallel strips with a dummy at
@@ -54,7 +54,7 @@ rings. The macro carries about 10 pF of MIM decoupling, and every bench feeds it
 ## Results
 
 Each figure comes from the whole CI run (`.ci/run` on a clean clone, empty HOME) of
-commit d2a3308, which took 111 minutes on 8 cores and ended SIGNOFF PASS for
+commit 7b6e9e3, which took 92 minutes on 8 cores and ended SIGNOFF PASS for
 current_core and SIGNOFF OPEN for dahrin, with 18 of 27 items met. Every row of the macro is judged
 with the core extracted from its layout and the rings as schematics ("extracted" below),
 or on the real-number model fitted to block runs of that circuit ("model"). Corners are
@@ -64,27 +64,27 @@ and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. The data
 
 | Row | Limit | Result | Source | State |
 |---|---|---|---|---|
-| function_typical, function | at most 2 LSB | 0.021 LSB at tt; 0.034 to 0.74 LSB at every corner at 0 and 100 °C | extracted | met |
-| conversion_time | at most 60 µs | 49.6 to 56.9 µs (worst at fast, 100 °C) | extracted | met |
-| code_slope | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | extracted | met |
-| wakeup | at most 20 µs | 3.18 to 6.55 µs | extracted | met |
-| wakeup_settle_error (own) | within ±0.05 % | 0.0004 to 0.031 % (worst at tt, 100 °C); margin 0.019 % | extracted | met |
-| supply_current | at most 20 µA | 17.79 µA | extracted and Liberty | met |
-| energy (stretch) | at most 1 nJ | 1.059 nJ | extracted and Liberty | missed, gates nothing |
-| powerdown_current | at most 1 µA | 0.259 µA after an abort and a restart | extracted | met |
+| function_typical, function | at most 2 LSB | 0.46 LSB at tt; 0.12 to 0.50 LSB at every corner at 0 and 100 °C | extracted | met |
+| conversion_time | at most 60 µs | 42.97 to 48.50 µs (worst at fast, 0 °C); 57.24 and 57.83 µs at fast transistors with wcs passives (crossing runs) | extracted | met |
+| code_slope | at least 1 LSB/°C | 1.84 (slow), 2.29 (tt), 2.83 (fast) | extracted | met |
+| wakeup | at most 20 µs | 3.08 to 6.47 µs | extracted | met |
+| wakeup_settle_error (own) | within ±0.05 % | 0.0016 to 0.033 % (worst at tt, 100 °C); margin 0.017 % | extracted | met |
+| supply_current | at most 20 µA | 19.2 µA | extracted and Liberty | met |
+| energy (stretch) | at most 1 nJ | 0.990 nJ | extracted and Liberty | met, gates nothing |
+| powerdown_current | at most 1 µA | 0.257 µA after an abort and a restart | extracted | met |
 | logic_leakage (reported) | none | 0.0615 µA (slow Liberty, 125 °C); 0.0231 µA (fast Liberty, -40 °C) | Liberty | reported |
 | loop phase margins | at least 45° | 66.8 to 75.7° | extracted | met |
 | startup_elements, startup_currents | at most 50 ms | 0.011 to 9.45 ms | extracted | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL, netlist | met |
 | logic setup and hold slack, route violations | at least 0, 0 | 11.95 ns, 0.147 ns, 0 | routed logic | met |
-| model_agreement | within 2 LSB | 2 (tt), 0 (slow), 2 LSB (fast) | model and extracted | met, no margin at tt and fast |
-| supply_shift | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast); the model's own 11.5, 3.1, 11.6 °C | extracted, model | unmet |
-| inaccuracy | within ±2.5 °C | 23.8 °C worst; 1.16 to 3.99 °C read at 1.2 V alone; 2.85 to 23.2 °C without noise | model | unmet |
-| ring_b_share, ring_ratio_change (own) | within ±1 %, ±0.05 % | 17.2 to 31.9 %, 1.0 to 4.7 % | schematic ring | unmet |
-| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.700 to 2.062; 15 samples low, 3 high | model | unmet |
-| ring_ratio_spread (own, 20 samples) | sigma/mean at most 0.02 | 0.144 (fast) to 0.155 (tt) | model | unmet |
-| ring_ref_frequency (own, 20 samples) | at least 22 MHz | 16.11 to 28.20 MHz; 30 of 60 samples under 22 | model | unmet |
-| lock_pull (own) | at most 20 % | 77.3 % (tt), 12.3 % (slow), 22.9 % (fast) | extracted | unmet |
+| model_agreement | within 2 LSB | 1 (tt), 1 (slow), 0 LSB (fast) | model and extracted | met |
+| supply_shift | at most 1 °C | 11.4 (tt), 1.47 (slow), 12.9 °C (fast); the model's own 11.3, 3.0, 12.3 °C | extracted, model | unmet |
+| inaccuracy | within ±2.5 °C | 23.6 °C worst; 1.17 to 4.33 °C read at 1.2 V alone; 3.40 to 22.4 °C without noise | model | unmet |
+| ring_b_share, ring_ratio_change (own) | within ±1 %, ±0.05 % | 17.8 to 32.3 %, 0.94 to 4.7 % | schematic ring | unmet |
+| ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.702 to 2.053; 15 samples low, 3 high | model | unmet |
+| ring_ratio_spread (own, 20 samples) | sigma/mean at most 0.02 | 0.143 (fast) to 0.153 (tt) | model | unmet |
+| ring_ref_frequency (own, 20 samples) | at least 22 MHz | 18.81 to 32.94 MHz; 8 of 60 samples under 22 | model | unmet |
+| lock_pull (own) | at most 20 % | 92.6 % (tt), 10.6 % (slow), 29.3 % (fast) | extracted | unmet |
 | current_core DRC, LVS and start-up (own configuration) | clean, match, 50 ms | no violation, 97 devices match, 0.012 to 9.45 ms | layout, extracted | met |
 
 The supply shift, the ring rows and the inaccuracy share one cause: the rings still run
@@ -95,42 +95,42 @@ margin), one quarter-copy finger of a converter mirror on the wrong track (caugh
 in the core's own configuration), and the window closed one REF count late (caught by the
 logic bench). The WINDOW output buffer fed from ANALOG_EN, which moves the model bench's
 agreement figure, runs with `--release` only, because its rerun costs three more
-whole-circuit conversions (78 CPU minutes) at the end of CI; run by hand on a patched
-copy, it missed by 169 LSB at tt, 152 at slow and 199 at fast.
+whole-circuit conversions (94 CPU minutes) at the end of CI; run by hand on a patched
+copy of an earlier circuit, it missed by 169 LSB at tt, 152 at slow and 199 at fast.
 
-The model agreement of 2 LSB (0.13 % of the ratio) lies inside the simulator's own
-spread: the whole circuit at fast reads 1510 at the top bench's reltol of 1e-3 and 1514
+The model agreement of 1 LSB (0.08 % of the ratio) lies inside the simulator's own
+spread: on earlier rings, the whole circuit at fast read 1510 at reltol 1e-3 and 1514
 at 1e-4 (design notes, Model and trim).
 
 ### CPU time
 
-The CPU time of each bench in the whole CI run of d2a3308, and in that of b59e3ca for
+The CPU time of each bench in the whole CI run of 7b6e9e3, and in that of d2a3308 for
 comparison, from the CPU time that each run prints where it prints one, and from its
-files' times otherwise (marked ~). Both ran on the same 8-core machine on a clean clone.
-In the run of d2a3308 the decks that start together, eight processes on 8 cores (top,
-model, power), took up to twice their CPU time of the earlier run on unchanged decks,
-while those that run later beside fewer processes (lock, ring_linearity) took what they
-took before; the wakeup runs are longer by design (their record now runs to REF count
-288), and the trim samples read an operating point before their noise runs.
+files' times otherwise (marked ~). Both ran on a clean clone on 8 cores. Since the
+run of d2a3308 the whole-circuit decks (top, power, model, powerdown) run at reltol 5e-4
+instead of 1e-3, the rings run about 18 % faster, and the lock bench at slow and fast
+needs 17 ngspice runs where it needed ten. In the run of d2a3308 the decks that start
+together, eight processes on 8 cores (top, model, power), took up to twice their CPU time
+of an earlier run on unchanged decks.
 
-| Bench | Runs | d2a3308: CPU minutes a run | Total | b59e3ca: CPU minutes a run | Total |
+| Bench | Runs | 7b6e9e3: CPU minutes a run | Total | d2a3308: CPU minutes a run | Total |
 |---|---|---|---|---|---|
-| top | 7 | 34.5 to 48.5 | 292 | 19.0 to 25.6 | 156 |
-| model | 3 | 40.7 to 49.2 | 136 | 24.1 to 31.0 | 82 |
-| trim | 60 | 1.38 to 2.29 | 115 | 1.04 to 1.28 | 69 |
-| lock | 3 | 32.9 to 35.5 | 103 | 36.1 to 39.9 | 115 |
-| power | 1 | 42.7 | 43 | 22.1 | 22 |
-| supply | 3 | ~14.4 to 21.8 | ~56 | ~10.5 to 19.7 | ~46 |
-| wakeup | 6 | 7.7 to 10.9 | 56 | ~3.5 to 7.6 | ~32 |
-| slope | 3 | ~7.3 to 11.3 | ~29 | ~5.2 to 8.3 | ~21 |
-| ring_linearity | 6 | 2.5 to 3.8 | 20 | 2.8 to 3.4 | 19 |
-| powerdown | 1 | 4.0 | 4.0 | 2.1 | 2.1 |
-| flow | 1 | 1.2 | 1.2 | 0.9 | 0.9 |
+| top | 7 | 24.8 to 33.7 | 202 | 34.5 to 48.5 | 292 |
+| model | 3 | 26.8 to 36.9 | 94 | 40.7 to 49.2 | 136 |
+| trim | 60 | 1.05 to 1.43 | 71 | 1.38 to 2.29 | 115 |
+| lock | 3 | 36.9 to 56.2 | 144 | 32.9 to 35.5 | 103 |
+| power | 1 | 28.8 | 29 | 42.7 | 43 |
+| supply | 3 | ~12.9 to 22.2 | ~53 | ~14.4 to 21.8 | ~56 |
+| wakeup | 6 | 8.3 to 9.3 | 52 | 7.7 to 10.9 | 56 |
+| slope | 3 | ~5.9 to 8.9 | ~23 | ~7.3 to 11.3 | ~29 |
+| ring_linearity | 6 | 3.5 to 4.7 | 25 | 2.5 to 3.8 | 20 |
+| powerdown | 1 | 3.5 | 3.5 | 4.0 | 4.0 |
+| flow | 1 | 1.1 | 1.1 | 1.2 | 1.2 |
 | loop, startup, logic | 13 | under 0.1 | under 1 | under 0.1 | under 1 |
 
-The run of d2a3308 took 111 minutes (855 CPU minutes) and that of b59e3ca 74.3 minutes,
-against the 75 planned and CI's limit of 120; the plan's caps a run are on the pending
-list (bench_cpu_caps).
+The run of 7b6e9e3 took 92 minutes (about 698 CPU minutes) and that of d2a3308 111
+minutes (855 CPU minutes), against the 75 planned and CI's limit of 120; the plan's caps
+a run are on the pending list (bench_cpu_caps).
 
 ## Commands
 

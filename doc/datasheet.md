@@ -63,8 +63,9 @@ fitted once to the typical model: the trim bench's block runs of the nominal tt 
 to 100 °C in 5 °C steps, and a least-squares fit of the residual of T1. The kit's
 resistors alone would give -1.66e-3 per °C (architecture, Transfer and trim). The whole
 channel, elements, mirrors and rings together, bends the code about half as much, and
-which part takes the rest back has not been split. The trim bench prints the K that each sample alone would take
-(`k_fit_per_c`).
+which part takes the rest back has not been split. The trim bench prints the K that each
+sample alone would take (`k_fit_per_c`): -0.59e-3 to -1.03e-3 per °C over the 20 tt
+samples of the run of 7b6e9e3, -0.83e-3 on average.
 
 The trim procedure is the Python package `dahrin_trim`. Give it a tester file with the
 part's conversions at the two insertions and it writes a trim file:
@@ -98,8 +99,8 @@ that start with `#` record the insertions behind it.
 
 ## Characteristics
 
-Every figure below comes from the whole CI run of commit d2a3308 (`.ci/run` on a clean
-clone with an empty HOME, 111 minutes on 8 cores), unless the row says otherwise. Corners
+Every figure below comes from the whole CI run of commit 7b6e9e3 (`.ci/run` on a clean
+clone with an empty HOME, 92 minutes on 8 cores), unless the row says otherwise. Corners
 are tt (1.2 V), slow (ss, 1.08 V, resistors and capacitors wcs) and fast (ff, 1.32 V, bcs),
 at the temperatures that each row asks for. "Extracted" means the current core extracted
 from its layout with the rings and the logic's buffers as schematics, and the logic
@@ -109,32 +110,33 @@ the pending list (`signoff/pending`) with their reasons.
 
 | Figure | Limit | Value | Margin | Source | State |
 |---|---|---|---|---|---|
-| Code error against the same run's frequencies, tt, 27 °C | at most 2 LSB | 0.021 LSB | 1.98 LSB | extracted | met |
-| Code error, every corner at 0 and 100 °C | at most 2 LSB | 0.034 to 0.74 LSB | 1.26 LSB | extracted | met |
-| EN rising to DONE | at most 60 µs | 49.6 to 56.9 µs (worst at fast) | 3.1 µs | extracted | met |
-| Code slope, 0 to 100 °C | at least 1 LSB/°C | 1.86 (slow), 2.33 (tt), 2.86 (fast) | 0.86 LSB/°C | extracted | met |
-| Wake-up to 1 % of both ring frequencies | at most 20 µs | 3.18 to 6.55 µs | 13.5 µs | extracted | met |
-| f_REF over REF counts 112 to 144 against counts 224 to 288, every corner at 0 and 100 °C | within ±0.05 % (own rule) | 0.0004 to 0.031 % | 0.019 % | extracted | met |
-| Supply current while converting, tt, 27 °C | at most 20 µA | 17.79 µA (9.49 analog, 8.31 logic from OpenSTA) | 2.21 µA | extracted and Liberty | met |
-| Energy per conversion, tt (stretch) | at most 1 nJ | 1.059 nJ | | extracted and Liberty | missed, gates nothing |
-| Analog power-down current, fast, 100 °C, after an abort and a restart | at most 1 µA | 0.259 µA | 0.741 µA | extracted | met |
+| Code error against the same run's frequencies, tt, 27 °C | at most 2 LSB | 0.46 LSB | 1.54 LSB | extracted | met |
+| Code error, every corner at 0 and 100 °C | at most 2 LSB | 0.12 to 0.50 LSB | 1.50 LSB | extracted | met |
+| EN rising to DONE | at most 60 µs | 42.97 to 48.50 µs (worst at fast, 0 °C) | 11.5 µs | extracted | met |
+| EN rising to DONE, fast transistors with wcs passives, 1.32 V, 0 and 100 °C (crossing runs, `signoff sim` of 76f2676) | at most 60 µs | 57.83 and 57.24 µs | 2.17 µs | extracted | met |
+| Code slope, 0 to 100 °C | at least 1 LSB/°C | 1.84 (slow), 2.29 (tt), 2.83 (fast) | 0.84 LSB/°C | extracted | met |
+| Wake-up to 1 % of both ring frequencies | at most 20 µs | 3.08 to 6.47 µs | 13.5 µs | extracted | met |
+| f_REF over REF counts 112 to 144 against counts 224 to 288, every corner at 0 and 100 °C | within ±0.05 % (own rule) | 0.0016 to 0.033 % | 0.017 % | extracted | met |
+| Supply current while converting, tt, 27 °C | at most 20 µA | 19.2 µA (9.63 analog, 9.57 logic from OpenSTA) | 0.8 µA | extracted and Liberty | met |
+| Energy per conversion, tt (stretch) | at most 1 nJ | 0.990 nJ | 0.010 nJ | extracted and Liberty | met, gates nothing |
+| Analog power-down current, fast, 100 °C, after an abort and a restart | at most 1 µA | 0.257 µA | 0.743 µA | extracted | met |
 | Analog current held after DONE and after EN falls (top runs) | | 0.001 to 0.26 µA | | extracted | printed |
 | Logic leakage from Liberty | reported | 0.0615 µA (slow view, 1.08 V, 125 °C); 0.0231 µA (fast view, 1.32 V, -40 °C) | | Liberty | reported |
 | Reference loop phase margin | at least 45° | 66.8 to 71.3° | 21.8° | extracted | met |
 | PTAT loop phase margin | at least 45° | 70.6 to 75.7° | 25.6° | extracted | met |
 | Element and current start-up from zero | at most 50 ms | 0.011 to 9.45 ms (worst at slow, 0 °C) | 40.5 ms | extracted | met |
-| Model against the whole circuit, 27 °C | within 2 LSB | 2 (tt), 0 (slow), 2 LSB (fast) | 0 LSB | model and extracted | met |
-| Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.89 (slow), 12.1 °C (fast) | | extracted | unmet |
-| The model's own code shift, 27 °C | | 11.5 (tt), 3.1 (slow), 11.6 °C (fast) | | model | printed |
-| Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 23.8 °C worst (4.4 to 23.8 °C over the samples) | | model | unmet |
-| Inaccuracy read at 1.2 V alone | | 1.16 to 3.99 °C | | model | printed |
-| Inaccuracy without the noise term | | 2.85 to 23.2 °C | | model | printed |
-| Inaccuracy with the linear formula only | | 4.64 to 24.5 °C | | model | printed |
-| Noise of each ring's frequency a conversion, from .noise | | 0.085 to 0.116 % rms (REF), 0.074 to 0.105 % rms (PTAT) | | estimate | printed |
-| f_PTAT / f_REF at 0 and 100 °C over 20 samples | 1.03 to 1.94 (own rule) | 0.700 to 2.062 (18 of 60 samples outside) | | model | unmet |
-| Spread of f_PTAT / f_REF at 50 °C, sigma over mean of 20 samples | at most 0.02 (own rule) | 0.144 (fast), 0.153 (slow), 0.155 (tt) | | model | unmet |
-| Lowest f_REF, 0 to 100 °C, 1.08 to 1.32 V, 20 samples | at least 22 MHz (own rule) | 16.11 to 28.20 MHz (30 of 60 samples under 22) | | model | unmet |
-| Gain ratio of the two rings (frequency over current) | | 0.606 to 1.148 | | model | printed |
+| Model against the whole circuit, 27 °C | within 2 LSB | 1 (tt), 1 (slow), 0 LSB (fast) | 1 LSB | model and extracted | met |
+| Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.47 (slow), 12.9 °C (fast) | | extracted | unmet |
+| The model's own code shift, 27 °C | | 11.3 (tt), 3.0 (slow), 12.3 °C (fast) | | model | printed |
+| Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 23.6 °C worst (4.57 to 23.6 °C over the samples) | | model | unmet |
+| Inaccuracy read at 1.2 V alone | | 1.17 to 4.33 °C | | model | printed |
+| Inaccuracy without the noise term | | 3.40 to 22.4 °C | | model | printed |
+| Inaccuracy with the linear formula only | | 5.37 to 25.6 °C | | model | printed |
+| Noise of each ring's frequency a conversion, from .noise | | 0.085 to 0.116 % rms (REF), 0.073 to 0.105 % rms (PTAT) | | estimate | printed |
+| f_PTAT / f_REF at 0 and 100 °C over 20 samples | 1.03 to 1.94 (own rule) | 0.702 to 2.053 (18 of 60 samples outside) | | model | unmet |
+| Spread of f_PTAT / f_REF at 50 °C, sigma over mean of 20 samples | at most 0.02 (own rule) | 0.143 (fast), 0.152 (slow), 0.153 (tt) | | model | unmet |
+| Lowest f_REF, 0 to 100 °C, 1.08 to 1.32 V, 20 samples | at least 22 MHz (own rule) | 18.81 to 32.94 MHz (8 of 60 samples under 22) | | model | unmet |
+| Gain ratio of the two rings (frequency over current) | | 0.607 to 1.144 | | model | printed |
 | Logic bench mismatches | 0 | 0 (329 checks) | | RTL with the model | met |
 | Unknown outputs after reset | 0 | 0 (RTL and synthesised netlist) | | Icarus | met |
 | Setup slack, slow and fast with 5 % derate | at least 0 | 11.95 ns | 11.95 ns | routed logic | met |
@@ -143,8 +145,8 @@ the pending list (`signoff/pending`) with their reasons.
 
 The inaccuracy is unmet because the rings still run from VDD, so the code moves with the
 supply, and because the noise estimate at the rings' local bias is large. Read at 1.2 V
-and without noise, the model of the nominal tt circuit errs by 0.37 °C after trim (design
-notes, Model and trim). The ring supply of the architecture (Ring supply) is the fix, and
+and without noise, the model of the nominal tt circuit errs by 0.37 °C after trim, on the
+rings as they stood when K was fitted (design notes, Model and trim). The ring supply of the architecture (Ring supply) is the fix, and
 it is not built yet.
 
 The noise figure is an estimate, because ngspice's devices make no noise in a transient.
@@ -159,7 +161,7 @@ as a seeded random term once for each insertion and holds it over that insertion
 conversions, since flicker noise does not average away over conversions in a row, and
 draws it afresh for each reading.
 
-The noise and inaccuracy rows of the table come from the run of d2a3308, with the
+The noise and inaccuracy rows of the table come from the run of 7b6e9e3, with the
 conversion above. The run of b59e3ca converted the noise with the weak-inversion gm / I of
 the transmission gates over the whole period, an upper bound, drew it afresh for each
 conversion, and gave 0.19 to 0.25 % rms a ring (design notes, Model and trim).
@@ -177,7 +179,7 @@ it out.
 ## Curves
 
 CODE against temperature at 1.2 V, every corner and sample (model, trim bench of the
-whole CI run of d2a3308):
+whole CI run of 7b6e9e3):
 
 ![CODE against temperature](plots/code_vs_temperature.png)
 

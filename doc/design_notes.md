@@ -524,6 +524,16 @@ follows the clocks. Both rings move alike, so CODE at ff_wcs stayed at 1118 and 
 supply bench at 27 °C then read 11.45 °C (tt), 1.47 °C (slow) and 12.88 °C (fast), against
 11.4, 1.89 and 12.1 °C, all within a tenth of the earlier figures or below them.
 
+**The pull toward simple ratios rose at tt and fast on the faster rings.** In the whole
+CI run of 7b6e9e3 the lock bench read 92.6 % at tt (4:3 crossed at 72.1 °C, 79.3 ppm of
+an 85.6 ppm offset; the two start phases gave 74.8 and -7.3 ppm), 10.6 % at slow (6:5)
+and 29.3 % at fast (3:2), against 77.3, 12.3 and 22.9 % on the 0.7 µm node capacitors
+(run of b59e3ca). The lock row was already missed at tt and fast and stays pending. The
+faster ring stays in the macro, since it is what meets the specification's conversion
+time, and the specification's own missed rows, supply shift and inaccuracy, stayed
+within a tenth of their earlier figures or fell (supply bench above; inaccuracy 23.6 °C
+against 23.8 °C).
+
 **The faster rings stopped two whole-circuit runs at reltol 1e-3.** Of eleven top, power
 and model decks at the CI corners and ff_wcs, the one at tt and 27 °C stopped with
 "timestep too small" (cause unrecorded) 22.7 µs after EN, in the middle of an edge of the
