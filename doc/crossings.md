@@ -49,7 +49,7 @@ against the specification's 45 degrees.
 The startup bench ramps the supply from zero with every node discharged, with rshunt at
 1e13 (design notes, Supply impedance and rshunt). The run at ss_bcs fails: it stopped with "timestep
 too small" 3.08 µs into the ramp, naming vdd, and gives no figure. It has not been
-mended.
+mended and stands on the pending list (`signoff/pending`).
 
 | Corner | Elements (ms) | Currents (ms) |
 |---|---|---|
