@@ -65,7 +65,7 @@ and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. The data
 | Row | Limit | Result | Source | State |
 |---|---|---|---|---|
 | function_typical, function | at most 2 LSB | 0.46 LSB at tt; 0.12 to 0.50 LSB at every corner at 0 and 100 °C | extracted | met |
-| conversion_time | at most 60 µs | 42.97 to 48.50 µs (worst at fast, 0 °C); 57.24 and 57.83 µs at fast transistors with wcs passives (crossing runs) | extracted | met |
+| conversion_time | at most 60 µs | 42.97 to 48.50 µs (worst at fast, 0 °C); 57.24 and 57.83 µs at fast transistors with wcs passives (crossing runs, `signoff sim` of 76f2676) | extracted | met |
 | code_slope | at least 1 LSB/°C | 1.84 (slow), 2.29 (tt), 2.83 (fast) | extracted | met |
 | wakeup | at most 20 µs | 3.08 to 6.47 µs | extracted | met |
 | wakeup_settle_error (own) | within ±0.05 % | 0.0016 to 0.033 % (worst at tt, 100 °C); margin 0.017 % | extracted | met |

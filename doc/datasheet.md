@@ -146,8 +146,8 @@ the pending list (`signoff/pending`) with their reasons.
 The inaccuracy is unmet because the rings still run from VDD, so the code moves with the
 supply, and because the noise estimate at the rings' local bias is large. Read at 1.2 V
 and without noise, the model of the nominal tt circuit errs by 0.37 °C after trim, on the
-rings as they stood when K was fitted (design notes, Model and trim). The ring supply of the architecture (Ring supply) is the fix, and
-it is not built yet.
+rings as they stood when K was fitted (design notes, Model and trim). The ring supply of
+the architecture (Ring supply) is the fix, and it is not built yet.
 
 The noise figure is an estimate, because ngspice's devices make no noise in a transient.
 It comes from a .noise run of each sample's own circuit with the rings stopped, at each

@@ -578,7 +578,7 @@ rshunt at 1e13, set in the deck, and settles in 3.66 ms.
 crossing configuration took the extracted core, its startup run at ss_bcs (1.08 V, 0 °C)
 stopped with "timestep too small" 3.08 µs into the ramp, naming vdd, while the five
 other crossings and the CI corners ended. The schematic core had ended there. The case
-stands failing in the crossing record and is not mended.
+stands failing in the crossing record and on the pending list, and is not mended.
 
 **The ring's local bias capacitors moved from MOS to MIM.** The 16/16 µm MOS capacitors
 put 256 µm² of thin-oxide gate on each high-impedance bias node, where the gate-current
