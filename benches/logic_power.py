@@ -248,8 +248,8 @@ def leakage_figures(fast_ua, slow_ua):
 
 def leakage_both_ua(netlist=NETLIST, work=WORK, fast=FAST_LIBERTY, slow=SLOW_LIBERTY):
     """Return the leakage figures from the fast and the slow Liberty."""
-    # The kit has no Liberty at 100 C. Its fast view is at -40 C and its slow
-    # view at 125 C, so the larger of the two stands for a hot part.
+    # The kit has no Liberty at 100 C: its fast view is at -40 C and its slow
+    # view at 125 C. Neither figure bounds the leakage at fast and 100 C.
     fast_ua = leakage_current_ua(netlist, fast, work)
     slow_ua = leakage_current_ua(netlist, slow, work)
     return leakage_figures(fast_ua, slow_ua)

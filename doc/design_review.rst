@@ -514,3 +514,22 @@ Crossing runs
      - Ring node capacitors of 0.62 um: 57.8 us.
      - ``conversion_time`` row at ff_wcs, 0 and 100 °C, in the crossing configuration,
        outside CI.
+
+Results tables
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The slow supply shift is read before the wake settles; the Liberty leakage
+       was said to bound a hot part.
+     - misleads a user
+     - Both rows state their limits.
+     - Documents only.

@@ -72,13 +72,13 @@ and fast (ff, 1.32 V, bcs), at the temperatures that each row asks for. The data
 | supply_current | at most 20 µA | 19.2 µA | extracted and Liberty | met |
 | energy (stretch) | at most 1 nJ | 0.990 nJ | extracted and Liberty | met, gates nothing |
 | powerdown_current | at most 1 µA | 0.257 µA after an abort and a restart | extracted | met |
-| logic_leakage (reported) | none | 0.0615 µA (slow Liberty, 125 °C); 0.0231 µA (fast Liberty, -40 °C) | Liberty | reported |
+| logic_leakage (reported) | none | 0.0615 µA (slow Liberty, 125 °C); 0.0231 µA (fast Liberty, -40 °C). The kit has no Liberty view at fast and 100 °C, and these figures do not bound the logic's leakage there. | Liberty | reported |
 | loop phase margins | at least 45° | 66.8 to 75.7° | extracted | met |
 | startup_elements, startup_currents | at most 50 ms | 0.011 to 9.45 ms | extracted | met |
 | logic_bench, logic_reset | 0 | 0 and 0 | RTL, netlist | met |
 | logic setup and hold slack, route violations | at least 0, 0 | 11.95 ns, 0.147 ns, 0 | routed logic | met |
 | model_agreement | within 2 LSB | 1 (tt), 1 (slow), 0 LSB (fast) | model and extracted | met |
-| supply_shift | at most 1 °C | 11.4 (tt), 1.47 (slow), 12.9 °C (fast); the model's own 11.3, 3.0, 12.3 °C | extracted, model | unmet |
+| supply_shift | at most 1 °C | 11.4 (tt), 1.47 (slow, read 5 to 8.5 µs after EN, before the wake has settled at 1.08 V, so it understates the shift that a conversion sees), 12.9 °C (fast); the model's own 11.3, 3.0, 12.3 °C | extracted, model | unmet |
 | inaccuracy | within ±2.5 °C | 23.6 °C worst; 1.17 to 4.33 °C read at 1.2 V alone; 3.40 to 22.4 °C without noise | model | unmet |
 | ring_b_share, ring_ratio_change (own) | within ±1 %, ±0.05 % | 17.8 to 32.3 %, 0.94 to 4.7 % | schematic ring | unmet |
 | ring_ratio_low, ring_ratio_high (own, 20 samples) | 1.03 to 1.94 | 0.702 to 2.053; 15 samples low, 3 high | model | unmet |

@@ -121,12 +121,12 @@ the pending list (`signoff/pending`) with their reasons.
 | Energy per conversion, tt (stretch) | at most 1 nJ | 0.990 nJ | 0.010 nJ | extracted and Liberty | met, gates nothing |
 | Analog power-down current, fast, 100 °C, after an abort and a restart | at most 1 µA | 0.257 µA | 0.743 µA | extracted | met |
 | Analog current held after DONE and after EN falls (top runs) | | 0.001 to 0.26 µA | | extracted | printed |
-| Logic leakage from Liberty | reported | 0.0615 µA (slow view, 1.08 V, 125 °C); 0.0231 µA (fast view, 1.32 V, -40 °C) | | Liberty | reported |
+| Logic leakage from Liberty | reported | 0.0615 µA (slow view, 1.08 V, 125 °C); 0.0231 µA (fast view, 1.32 V, -40 °C). The kit has no Liberty view at fast and 100 °C, and these figures do not bound the logic's leakage there. | | Liberty | reported |
 | Reference loop phase margin | at least 45° | 66.8 to 71.3° | 21.8° | extracted | met |
 | PTAT loop phase margin | at least 45° | 70.6 to 75.7° | 25.6° | extracted | met |
 | Element and current start-up from zero | at most 50 ms | 0.011 to 9.45 ms (worst at slow, 0 °C) | 40.5 ms | extracted | met |
 | Model against the whole circuit, 27 °C | within 2 LSB | 1 (tt), 1 (slow), 0 LSB (fast) | 1 LSB | model and extracted | met |
-| Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.47 (slow), 12.9 °C (fast) | | extracted | unmet |
+| Code shift from 1.08 to 1.32 V, 27 °C | at most 1 °C | 11.4 (tt), 1.47 (slow, read 5 to 8.5 µs after EN, before the wake has settled at 1.08 V, so it understates the shift that a conversion sees), 12.9 °C (fast) | | extracted | unmet |
 | The model's own code shift, 27 °C | | 11.3 (tt), 3.0 (slow), 12.3 °C (fast) | | model | printed |
 | Inaccuracy after the two-point trim, 3 corners, 20 samples, 1.08 to 1.32 V | within ±2.5 °C | 23.6 °C worst (4.57 to 23.6 °C over the samples) | | model | unmet |
 | Inaccuracy read at 1.2 V alone | | 1.17 to 4.33 °C | | model | printed |
